@@ -1,0 +1,1 @@
+"""Renflux measurement and trim scripts."""

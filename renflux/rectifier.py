@@ -1,0 +1,129 @@
+"""Rectifier figures from whole-circuit waveforms."""
+
+import math
+
+import numpy as np
+
+from renflux.waveform import (MeasureError, cycle_bounds, integral, mean, rising_edges,
+                              whole_cycles)
+
+# Cycles start 30 degrees after the source's zero crossing, so that each
+# whole cycle holds exactly one conduction interval of each switch.
+PHASE_DEG = 30.0
+
+# A switch can conduct only while its drain sits near VSS. Reverse current is
+# counted inside that window, where no other device drives the pin.
+DRAIN_WINDOW_V = 0.2
+
+# Switch 1 is on VIN, switch 2 on VIP. Each row: drain, gate, current into the pin.
+SWITCHES = (("v(vin)", "v(gate1)", "i(vsense_n)"),
+            ("v(vip)", "v(gate2)", "i(vsense_p)"))
+
+VECTORS = ["v(vip)", "v(vin)", "v(vrec)", "v(gate1)", "v(gate2)", "i(vsense_p)", "i(vsense_n)"]
+
+
+def switch_charges(data, switch, start, stop):
+    """Forward and reverse charge through one switch in [start, stop)."""
+    drain, _, current = SWITCHES[switch]
+    time = data["time"]
+    outward = -data[current]
+    window = data[drain] < DRAIN_WINDOW_V
+    forward = integral(time, np.where(window, np.maximum(outward, 0.0), 0.0), start, stop)
+    reverse = integral(time, np.where(window, np.maximum(-outward, 0.0), 0.0), start, stop)
+    return forward, reverse
+
+
+def gate_pulses(data, switch, start, stop):
+    """Rising edges of one switch's gate in [start, stop)."""
+    _, gate, _ = SWITCHES[switch]
+    supply = mean(data["time"], data["v(vrec)"], start, stop)
+    if supply <= 0.1:
+        return 0
+    return len(rising_edges(data["time"], data[gate], 0.3 * supply, 0.7 * supply, start, stop))
+
+
+def reverse_pct(data, switch, start, stop):
+    forward, reverse = switch_charges(data, switch, start, stop)
+    if forward < 1e-9:
+        raise MeasureError(f"switch {switch + 1} carried no forward charge "
+                           f"between {start:.4g} and {stop:.4g} s")
+    return 100.0 * reverse / forward
+
+
+def power_figures(data, rrec, crec, start, stop):
+    """PCE and VCE in percent over [start, stop)."""
+    time = data["time"]
+    vrec = data["v(vrec)"]
+    differential = data["v(vip)"] - data["v(vin)"]
+    span = stop - start
+    input_power = integral(time, differential * data["i(vsense_p)"], start, stop) / span
+    if input_power <= 0:
+        raise MeasureError(f"input power {input_power:.3g} W is not positive")
+    stored = 0.5 * crec * (np.interp(stop, time, vrec) ** 2 - np.interp(start, time, vrec) ** 2)
+    output_power = integral(time, vrec ** 2 / rrec, start, stop) / span + stored / span
+    inside = (time >= start) & (time <= stop)
+    peak = float(np.max(np.abs(differential[inside])))
+    if peak <= 0:
+        raise MeasureError("no input swing")
+    vce = 100.0 * mean(time, vrec, start, stop) / peak
+    return 100.0 * output_power / input_power, vce
+
+
+def efficiency(data, rrec, crec, freq, settle_cycles):
+    """Figures of the efficiency testbench, as (name, value) pairs in print order."""
+    count = whole_cycles(data["time"], freq, PHASE_DEG) - settle_cycles
+    if count < 1:
+        raise MeasureError("the run holds no whole cycle after settling")
+    cycles = cycle_bounds(freq, settle_cycles, count, PHASE_DEG)
+    start, stop = cycles[0][0], cycles[-1][1]
+    pce, vce = power_figures(data, rrec, crec, start, stop)
+    figures = [("pce_pct", pce), ("vce_pct", vce)]
+    worst = max(reverse_pct(data, switch, *cycle) for switch in range(2) for cycle in cycles)
+    figures.append(("reverse_pct", worst))
+    for switch in range(2):
+        for cycle in cycles:
+            figures.append(("gate_pulses", gate_pulses(data, switch, *cycle)))
+    return figures
+
+
+def startup(data, rrec, crec, freq, settled_pct=0.5, active_cycles=5):
+    """Figures of the start-up testbench.
+
+    cycles_to_90 reads 999 when the output has not settled over the last
+    active_cycles cycles, never reaches 90% of the last cycle's mean, or the
+    switches are not closing exactly once a cycle at the end of the run (a
+    rectifier left in passive operation settles too, but lower).
+    """
+    time = data["time"]
+    vrec = data["v(vrec)"]
+    count = whole_cycles(time, freq, PHASE_DEG)
+    if count < active_cycles + 1:
+        raise MeasureError("the run is too short for a start-up figure")
+    cycles = cycle_bounds(freq, 0, count, PHASE_DEG)
+    means = [mean(time, vrec, *cycle) for cycle in cycles]
+    final = means[-1]
+    figures = [("vrec_v", final)]
+    last = cycles[-active_cycles:]
+    spread = 100.0 * (max(means[-active_cycles:]) - min(means[-active_cycles:])) / final
+    pulses = [gate_pulses(data, switch, *cycle) for switch in range(2) for cycle in last]
+    reached = np.nonzero(vrec >= 0.9 * final)[0]
+    if spread > settled_pct or any(pulse != 1 for pulse in pulses) or len(reached) == 0:
+        cycles_to_90 = 999
+    else:
+        cycles_to_90 = int(math.ceil(time[reached[0]] * freq))
+    figures.insert(0, ("cycles_to_90", cycles_to_90))
+    figures.append(("startup_settling_pct", spread))
+    pce, vce = power_figures(data, rrec, crec, *cycles[-1])
+    worst = max(reverse_pct(data, switch, *cycles[-1]) for switch in range(2))
+    figures += [("startup_pce_pct", pce), ("startup_vce_pct", vce), ("startup_reverse_pct", worst),
+                ("startup_gate_pulses_min", min(pulses)), ("startup_gate_pulses_max", max(pulses))]
+    return figures
+
+
+def quiescent(data, freq, settle_cycles):
+    """Average control-supply draw in uA over the first whole cycle after settling."""
+    start, stop = cycle_bounds(freq, settle_cycles, 1, PHASE_DEG)[0]
+    draw = -mean(data["time"], data["i(vddc)"], start, stop)
+    if draw <= 0:
+        raise MeasureError(f"control supply draw {draw:.3g} A is not positive")
+    return [("iq_ua", draw * 1e6)]

@@ -1,0 +1,209 @@
+"""Rectifier figures on synthetic waveforms with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from renflux import measure, rectifier
+from renflux.waveform import MeasureError, read_wrdata, spice_number
+
+FREQ = 120.0
+PERIOD = 1.0 / FREQ
+OMEGA = 2 * math.pi * FREQ
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+CONDUCTION_V = 0.3
+
+
+def synthetic(cycles=5, amplitude=1.3, peak=300e-6, vrec=1.25, reverse=(0.0, 0.0),
+              pulses=(1, 1), step=2e-6):
+    """An ideal rectifier's terminals.
+
+    Switch 1 (VIN) conducts in the positive half cycle, switch 2 (VIP) in the
+    negative one, while the differential input exceeds CONDUCTION_V. reverse[k]
+    replaces the last 20 us of conduction of switch k+1 with a reverse current
+    of that size. pulses[k] is the number of gate pulses of switch k+1 in
+    every cycle.
+    """
+    time = np.arange(0.0, (cycles + 30 / 360) * PERIOD + step / 2, step)
+    phase = (time * FREQ) % 1.0
+    sine = np.sin(OMEGA * time)
+    positive = phase < 0.5
+    data = {"time": time}
+    data["v(vip)"] = np.where(positive, amplitude * np.abs(sine) + 1e-3, -1e-3)
+    data["v(vin)"] = np.where(positive, -1e-3, amplitude * np.abs(sine) + 1e-3)
+    current = np.where(amplitude * np.abs(sine) >= CONDUCTION_V, peak * sine, 0.0)
+    tail = 20e-6 / PERIOD
+    edge = math.asin(CONDUCTION_V / amplitude) / (2 * math.pi)
+    for switch, size in enumerate(reverse):
+        end = (0.5 if switch == 0 else 1.0) - edge
+        late = (phase > end - tail) & (phase <= end)
+        current = np.where(late, (1 if switch == 0 else -1) * -size, current)
+    data["i(vsense_p)"] = current
+    data["i(vsense_n)"] = -current
+    data["v(vrec)"] = np.full_like(time, vrec)
+    for switch, count in enumerate(pulses):
+        start = 0.1 if switch == 0 else 0.6
+        gate = np.zeros_like(time)
+        for index in range(count):
+            low = start + 0.3 * index / max(count, 1)
+            gate = np.where((phase > low) & (phase < low + 0.1 / max(count, 1)), vrec, gate)
+        data[f"v(gate{switch + 1})"] = gate
+    return data
+
+
+def dense_forward(amplitude=1.3, peak=300e-6):
+    """Forward charge of one half cycle, on a fine grid of its own."""
+    angle = np.linspace(0, math.pi, 2_000_001)
+    current = np.where(amplitude * np.sin(angle) >= CONDUCTION_V, peak * np.sin(angle), 0.0)
+    return float(np.mean(current)) * math.pi / OMEGA
+
+
+def dense_input_power(amplitude=1.3, peak=300e-6):
+    angle = np.linspace(0, math.pi, 2_000_001)
+    sine = np.sin(angle)
+    return float(np.mean(np.where(amplitude * sine >= CONDUCTION_V, amplitude * peak * sine ** 2, 0.0)))
+
+
+def write_wrdata(path, data):
+    names = ["time"] + rectifier.VECTORS
+    table = np.column_stack([data[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.9e")
+
+
+def test_spice_numbers():
+    print("reading SPICE suffixes")
+    assert spice_number("12k") == pytest.approx(12e3)
+    assert spice_number("10u") == pytest.approx(10e-6)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("1.3") == pytest.approx(1.3)
+    with pytest.raises(MeasureError):
+        spice_number("twelve")
+
+
+def test_pce_and_vce_of_known_powers():
+    print("PCE and VCE of an ideal sine in phase with its current")
+    data = synthetic()
+    rrec, crec = 12e3, 10e-6
+    figures = dict(rectifier.efficiency(data, rrec, crec, FREQ, 2)[:3])
+    input_power = dense_input_power()
+    assert figures["pce_pct"] == pytest.approx(100 * 1.25 ** 2 / rrec / input_power, rel=2e-3)
+    assert figures["vce_pct"] == pytest.approx(100 * 1.25 / 1.3, rel=2e-3)
+
+
+def test_pce_counts_stored_energy():
+    print("PCE with Crec charging during the measured cycles")
+    data = synthetic()
+    rrec, crec = 12e3, 10e-6
+    data["v(vrec)"] = 1.2 + 0.01 * data["time"] / PERIOD
+    start = (2 + 30 / 360) * PERIOD
+    stop = start + 3 * PERIOD
+    pce, _ = rectifier.power_figures(data, rrec, crec, start, stop)
+    resistive = np.mean((1.2 + 0.01 * np.linspace(start, stop, 100001) / PERIOD) ** 2) / rrec
+    stored = 0.5 * crec * ((1.2 + 0.01 * stop / PERIOD) ** 2 - (1.2 + 0.01 * start / PERIOD) ** 2)
+    expected = 100 * (resistive + stored / (stop - start)) / dense_input_power()
+    assert pce == pytest.approx(expected, rel=2e-3)
+    # The stored energy is a sizeable part, so dropping it would be caught.
+    assert stored / (stop - start) > 0.1 * resistive
+
+
+def test_reverse_charge_known_ratio():
+    print("reverse charge of 20 us at 50 uA against the forward charge")
+    forward = dense_forward()
+    for switch in range(2):
+        reverse = [0.0, 0.0]
+        reverse[switch] = 50e-6
+        data = synthetic(reverse=tuple(reverse))
+        start, stop = rectifier.cycle_bounds(FREQ, 2, 1, rectifier.PHASE_DEG)[0]
+        ratio = rectifier.reverse_pct(data, switch, start, stop)
+        # The tail replaces 20 us of forward current at about 70 uA.
+        assert ratio == pytest.approx(100 * 50e-6 * 20e-6 / forward, rel=0.03)
+        other = rectifier.reverse_pct(data, 1 - switch, start, stop)
+        assert other == pytest.approx(0.0, abs=1e-6)
+
+
+def test_worst_reverse_in_both_orders():
+    print("worst switch picked with either switch worse")
+    for reverse in ((80e-6, 20e-6), (20e-6, 80e-6)):
+        data = synthetic(reverse=reverse)
+        figures = dict(rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2)[:3])
+        forward = dense_forward()
+        assert figures["reverse_pct"] == pytest.approx(100 * 80e-6 * 20e-6 / forward, rel=0.03)
+
+
+def test_gate_pulses_each_switch_and_cycle():
+    print("gate pulses printed for every switch and cycle")
+    for pulses in ((1, 1), (2, 1), (1, 0)):
+        figures = rectifier.efficiency(synthetic(pulses=pulses), 12e3, 10e-6, FREQ, 2)
+        counts = [value for name, value in figures if name == "gate_pulses"]
+        assert counts == [pulses[0]] * 3 + [pulses[1]] * 3
+
+
+def test_no_forward_charge_fails():
+    print("a switch with no forward charge gives no figure")
+    data = synthetic()
+    data["i(vsense_n)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2)
+
+
+def startup_data(final=1.25, tau=0.07, cycles=60, pulses=(1, 1), drift=0.0):
+    data = synthetic(cycles=cycles, vrec=final, pulses=pulses, step=20e-6)
+    time = data["time"]
+    data["v(vrec)"] = final * (1 - np.exp(-time / tau)) + drift * time / time[-1]
+    return data
+
+
+def test_startup_cycles_to_90():
+    print("cycles to 90% of an exponential approach")
+    data = startup_data()
+    figures = dict(rectifier.startup(data, 12e3, 10e-6, FREQ))
+    final = figures["vrec_v"]
+    assert final == pytest.approx(1.25, rel=1e-3)
+    crossing = -0.07 * math.log(1 - 0.9 * final / 1.25)
+    assert figures["cycles_to_90"] == math.ceil(crossing * FREQ)
+
+
+def test_startup_fails_when_unsettled_or_passive():
+    print("start-up count fails when unsettled or the gates stop")
+    unsettled = dict(rectifier.startup(startup_data(tau=0.4), 12e3, 10e-6, FREQ))
+    assert unsettled["cycles_to_90"] == 999
+    passive = dict(rectifier.startup(startup_data(pulses=(1, 0)), 12e3, 10e-6, FREQ))
+    assert passive["cycles_to_90"] == 999
+    chatter = dict(rectifier.startup(startup_data(pulses=(2, 1)), 12e3, 10e-6, FREQ))
+    assert chatter["cycles_to_90"] == 999
+
+
+def test_quiescent_sign_and_value():
+    print("quiescent draw from the control supply current")
+    time = np.linspace(0, 2.1 * PERIOD, 5000)
+    draw = dict(rectifier.quiescent({"time": time, "i(vddc)": np.full_like(time, -2.5e-6)}, FREQ, 1))
+    assert draw["iq_ua"] == pytest.approx(2.5, rel=1e-6)
+    with pytest.raises(MeasureError):
+        rectifier.quiescent({"time": time, "i(vddc)": np.full_like(time, 2.5e-6)}, FREQ, 1)
+
+
+def test_measure_command_end_to_end(tmp_path, capsys):
+    print("measure command on a written waveform file")
+    path = tmp_path / "efficiency.dat"
+    write_wrdata(path, synthetic())
+    assert measure.main(["efficiency", str(path), "--rrec", "12k"]) == 0
+    printed = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
+    assert printed[0].startswith("pce_pct = ")
+    assert sum(line.startswith("gate_pulses = 1") for line in printed) == 6
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    print("missing file, garbled line and missing vector fail")
+    assert measure.main(["efficiency", str(tmp_path / "absent.dat")]) == 1
+    assert measure.main(["efficiency", str(CASES / "garbled_efficiency.dat")]) == 1
+    path = tmp_path / "short.dat"
+    with open(path, "w") as handle:
+        handle.write("time v(vip)\n" + "".join(f"{index} 0\n" for index in range(20)))
+    with pytest.raises(MeasureError):
+        read_wrdata(path, rectifier.VECTORS)
+    assert measure.main(["quiescent", str(path)]) == 1
