@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/renflux.toml
 PYTHON ?= python3
 
-.PHONY: all netlist unit signoff test typical trim-typical clean
+.PHONY: all netlist unit signoff test typical trim-typical records clean
 all: netlist
 
 # Netlist xschem cells (hierarchical cells carry their children)
@@ -30,6 +30,10 @@ typical: netlist
 
 trim-typical: netlist
 	signoff sim $(CONFIG) trim --corner tt
+
+# Repeat the recorded runs that stay outside CI
+records: netlist
+	scripts/records.sh
 
 clean:
 	rm -rf build

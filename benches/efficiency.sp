@@ -12,7 +12,7 @@ Renflux efficiency at a precharged output
 
 * Precharge Crec to 95% of the lossless output of the transducer, because the
 * output settles with a time constant of tens of cycles.
-.param vstart={0.95*(2*ipeak*rrec/pi)/(1+4*freq*130n*rrec)}
+.param vstart={0.95*(2*ipeak*rrec/3.14159265)/(1+4*freq*130n*rrec)}
 
 * transducer
 Isource XN XP sin(0 {ipeak} {freq})
@@ -58,11 +58,11 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+
 save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 
 * Run two cycles to settle and three to measure.
-tran 1u 41.67m 0 2u uic
+tran 1u 41.67m 0 10u uic
 set wr_singlescale
 set wr_vecnames
 wrdata efficiency.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)

@@ -39,11 +39,11 @@ Xdut VIP VIN VREC VDDC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+
 save i(Vddc)
 
 * Run one cycle to settle and one to measure.
-tran 1u 17.4m 0 2u
+tran 1u 17.4m 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata quiescent.dat i(Vddc)

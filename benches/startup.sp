@@ -55,11 +55,16 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+
 save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 
+* Raise gmin for the cold start. With every control block unpowered and the
+* drains below VSS, the default 1e-12 S took about 5 minutes for the first
+* half cycle; 1e-10 S adds at most a few nA of leakage in all.
+option gmin=1e-10
+
 * Run 60 cycles and the 30 degrees at which measured cycles start.
-tran 1u 500.7m 0 2u uic
+tran 1u 500.7m 0 10u uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)

@@ -33,6 +33,24 @@ def switch_charges(data, switch, start, stop):
     return forward, reverse
 
 
+def gated_share_pct(data, switch, start, stop):
+    """Share of one switch's forward charge in [start, stop) carried while its gate was on.
+
+    The rest went through the body diode, as after a dropout that left the
+    switch open for the rest of the half cycle.
+    """
+    drain, gate, current = SWITCHES[switch]
+    time = data["time"]
+    supply = mean(time, data["v(vrec)"], start, stop)
+    outward = np.where(data[drain] < DRAIN_WINDOW_V, np.maximum(-data[current], 0.0), 0.0)
+    forward = integral(time, outward, start, stop)
+    if forward < 1e-9:
+        raise MeasureError(f"switch {switch + 1} carried no forward charge "
+                           f"between {start:.4g} and {stop:.4g} s")
+    gated = integral(time, np.where(data[gate] > 0.5 * supply, outward, 0.0), start, stop)
+    return 100.0 * gated / forward
+
+
 def gate_pulses(data, switch, start, stop):
     """Rising edges of one switch's gate in [start, stop)."""
     _, gate, _ = SWITCHES[switch]
@@ -80,6 +98,8 @@ def efficiency(data, rrec, crec, freq, settle_cycles):
     figures = [("pce_pct", pce), ("vce_pct", vce)]
     worst = max(reverse_pct(data, switch, *cycle) for switch in range(2) for cycle in cycles)
     figures.append(("reverse_pct", worst))
+    figures.append(("gated_share_pct",
+                    min(gated_share_pct(data, switch, *cycle) for switch in range(2) for cycle in cycles)))
     for switch in range(2):
         for cycle in cycles:
             figures.append(("gate_pulses", gate_pulses(data, switch, *cycle)))

@@ -143,6 +143,25 @@ def test_gate_pulses_each_switch_and_cycle():
         assert counts == [pulses[0]] * 3 + [pulses[1]] * 3
 
 
+def test_gated_share_of_forward_charge():
+    print("share of forward charge carried with the gate on, worst switch in both orders")
+    for switch in range(2):
+        data = synthetic()
+        supply = 1.25
+        phase = (data["time"] * FREQ) % 1.0
+        # Close each switch for its whole half cycle, then open one for its second quarter.
+        data["v(gate1)"] = np.where(phase < 0.5, supply, 0.0)
+        data["v(gate2)"] = np.where(phase >= 0.5, supply, 0.0)
+        name = f"v(gate{switch + 1})"
+        late = (phase >= 0.25 + 0.5 * switch) & (phase < 0.5 + 0.5 * switch)
+        data[name] = np.where(late, 0.0, data[name])
+        start, stop = rectifier.cycle_bounds(FREQ, 2, 1, rectifier.PHASE_DEG)[0]
+        assert rectifier.gated_share_pct(data, switch, start, stop) == pytest.approx(50.0, abs=0.5)
+        assert rectifier.gated_share_pct(data, 1 - switch, start, stop) == pytest.approx(100.0, abs=0.1)
+        figures = dict(rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2)[:4])
+        assert figures["gated_share_pct"] == pytest.approx(50.0, abs=0.5)
+
+
 def test_no_forward_charge_fails():
     print("a switch with no forward charge gives no figure")
     data = synthetic()

@@ -1,0 +1,206 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -200 0 0 {name=p1 lab=VIP}
+C {ipin.sym} -600 -160 0 0 {name=p2 lab=VIN}
+C {iopin.sym} -600 -120 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -600 -80 0 0 {name=p4 lab=VSS}
+C {opin.sym} -600 -40 0 0 {name=p5 lab=P1B}
+C {opin.sym} -600 0 0 0 {name=p6 lab=P2B}
+T {Phase generator} -600 -320 0 0 0.4 0.4 {}
+T {Input stages} -200 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI1 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=VIN}
+T {8 u long: crowbar on the slow input crossing stays
+in weak inversion (nA), trip near 0.35 VDD} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNI1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l11 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 20 180 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 150 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 150 0 0 {name=l14 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=MPI2 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 380 0 1 {name=l15 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 20 320 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 350 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 350 0 0 {name=l18 sig_type=std_logic lab=VIP}
+T {Same stage on VIP} 60 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNI2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 20 530 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 500 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 500 0 0 {name=l22 sig_type=std_logic lab=VIP}
+T {Cross-coupled NANDs} 700 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPA1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 30 0 1 {name=l23 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 920 -30 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 0 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l26 sig_type=std_logic lab=CLK}
+T {L=0.5 u limits the crowbar while CLK or CLKB
+moves over a few us} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPB1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l27 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1220 -30 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 0 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=P2B}
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MNA1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 120 0 1 {name=l31 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 920 180 0 1 {name=l32 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 920 150 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 150 0 0 {name=l34 sig_type=std_logic lab=CLK}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MNB1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l35 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 920 330 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 300 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=P2B}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPA2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 630 0 1 {name=l39 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 920 570 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 600 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 600 0 0 {name=l42 sig_type=std_logic lab=CLKB}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPB2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l43 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1220 570 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 600 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 600 0 0 {name=l46 sig_type=std_logic lab=P1B}
+C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MNA2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 720 0 1 {name=l47 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 920 780 0 1 {name=l48 sig_type=std_logic lab=NS2}
+C {lab_pin.sym} 920 750 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 750 0 0 {name=l50 sig_type=std_logic lab=CLKB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MNB2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 870 0 1 {name=l51 sig_type=std_logic lab=NS2}
+C {lab_pin.sym} 920 930 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 900 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 900 0 0 {name=l54 sig_type=std_logic lab=P1B}
+T {Delay chain to P1B} -200 1180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MPA10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 1 {name=l55 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 20 1270 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1300 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1300 0 0 {name=l58 sig_type=std_logic lab=N1}
+T {Minimum buffer} 60 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MNA10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1420 0 1 {name=l59 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 20 1480 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1450 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1450 0 0 {name=l62 sig_type=std_logic lab=N1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 1 {name=l63 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 420 1270 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1300 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 1300 0 0 {name=l66 sig_type=std_logic lab=A1}
+T {Fast pull-up: the turn-off edge is not delayed} 460 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1450 0 0 {name=MND10 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1420 0 1 {name=l67 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 420 1480 0 1 {name=l68 sig_type=std_logic lab=DS10}
+C {lab_pin.sym} 420 1450 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1450 0 0 {name=l70 sig_type=std_logic lab=A1}
+T {4 x 8 u lvt in series: about 0.9 uA discharge
+current sets the non-overlap, lvt keeps the slow corner in range} 460 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1570 0 0 {name=MND11 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1540 0 1 {name=l71 sig_type=std_logic lab=DS10}
+C {lab_pin.sym} 420 1600 0 1 {name=l72 sig_type=std_logic lab=DS11}
+C {lab_pin.sym} 420 1570 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1570 0 0 {name=l74 sig_type=std_logic lab=A1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1690 0 0 {name=MND12 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1660 0 1 {name=l75 sig_type=std_logic lab=DS11}
+C {lab_pin.sym} 420 1720 0 1 {name=l76 sig_type=std_logic lab=DS12}
+C {lab_pin.sym} 420 1690 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1690 0 0 {name=l78 sig_type=std_logic lab=A1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1810 0 0 {name=MND13 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1780 0 1 {name=l79 sig_type=std_logic lab=DS12}
+C {lab_pin.sym} 420 1840 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1810 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1810 0 0 {name=l82 sig_type=std_logic lab=A1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1550 0 0 {name=CD1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1520 0 1 {name=l83 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 900 1580 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {21 x 21 u MIM, about 0.9 pF: delay capacitor} 940 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1300 0 0 {name=MPC1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1330 0 1 {name=l85 sig_type=std_logic lab=C1}
+C {lab_pin.sym} 1320 1270 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 1300 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 1300 0 0 {name=l88 sig_type=std_logic lab=D1}
+T {L=1 u limits the crowbar on the slow ramp of D1} 1360 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1450 0 0 {name=MNC1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1420 0 1 {name=l89 sig_type=std_logic lab=C1}
+C {lab_pin.sym} 1320 1480 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1450 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 1450 0 0 {name=l92 sig_type=std_logic lab=D1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=MPO1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1330 0 1 {name=l93 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1820 1270 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 1300 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 1300 0 0 {name=l96 sig_type=std_logic lab=C1}
+T {Drives about 1.1 pF of combiner gates in a few ns} 1860 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1450 0 0 {name=MNO1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1420 0 1 {name=l97 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1820 1480 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1450 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 1450 0 0 {name=l100 sig_type=std_logic lab=C1}
+T {Delay chain to P2B} -200 2180 0 0 0.3 0.3 {}
+T {Sized as the P1B chain so both gaps match} -200 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MPA20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2330 0 1 {name=l101 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 20 2270 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2300 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2300 0 0 {name=l104 sig_type=std_logic lab=N2}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2450 0 0 {name=MNA20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2420 0 1 {name=l105 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 20 2480 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2450 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2450 0 0 {name=l108 sig_type=std_logic lab=N2}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MPD2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2330 0 1 {name=l109 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 420 2270 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2300 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2300 0 0 {name=l112 sig_type=std_logic lab=A2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2450 0 0 {name=MND20 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2420 0 1 {name=l113 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 420 2480 0 1 {name=l114 sig_type=std_logic lab=DS20}
+C {lab_pin.sym} 420 2450 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 2450 0 0 {name=l116 sig_type=std_logic lab=A2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2570 0 0 {name=MND21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2540 0 1 {name=l117 sig_type=std_logic lab=DS20}
+C {lab_pin.sym} 420 2600 0 1 {name=l118 sig_type=std_logic lab=DS21}
+C {lab_pin.sym} 420 2570 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 2570 0 0 {name=l120 sig_type=std_logic lab=A2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2690 0 0 {name=MND22 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2660 0 1 {name=l121 sig_type=std_logic lab=DS21}
+C {lab_pin.sym} 420 2720 0 1 {name=l122 sig_type=std_logic lab=DS22}
+C {lab_pin.sym} 420 2690 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 2690 0 0 {name=l124 sig_type=std_logic lab=A2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2810 0 0 {name=MND23 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2780 0 1 {name=l125 sig_type=std_logic lab=DS22}
+C {lab_pin.sym} 420 2840 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2810 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 2810 0 0 {name=l128 sig_type=std_logic lab=A2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2550 0 0 {name=CD2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 2520 0 1 {name=l129 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 900 2580 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2300 0 0 {name=MPC2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2330 0 1 {name=l131 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 1320 2270 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 2300 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 2300 0 0 {name=l134 sig_type=std_logic lab=D2}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2450 0 0 {name=MNC2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2420 0 1 {name=l135 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 1320 2480 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 2450 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 2450 0 0 {name=l138 sig_type=std_logic lab=D2}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2300 0 0 {name=MPO2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2330 0 1 {name=l139 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 1820 2270 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 2300 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 2300 0 0 {name=l142 sig_type=std_logic lab=C2}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2450 0 0 {name=MNO2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2420 0 1 {name=l143 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 1820 2480 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 2450 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 2450 0 0 {name=l146 sig_type=std_logic lab=C2}
