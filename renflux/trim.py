@@ -14,10 +14,10 @@ import numpy as np
 from renflux.waveform import MeasureError, read_wrdata, spice_number
 
 # Trip point at mid code, tt, 27 C and 1.3 V, without mismatch. Both
-# comparators read +0.5078 mV at mid code in this routine's run
+# comparators read +0.5050 mV at mid code in this routine's run
 # `signoff sim signoff/renflux.toml trim --corner tt --samples 0`, on the
 # schematic netlists of the four cells.
-DESIGN_THRESHOLD_V = 0.5078e-3
+DESIGN_THRESHOLD_V = 0.5050e-3
 
 MID_CODE = 8
 TOP_CODE = 15
