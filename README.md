@@ -45,7 +45,52 @@ nfet body diodes.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the sign-off run of commit 878c03a
+(`signoff run signoff/renflux.toml`, verdict SIGNOFF OPEN) and are measured on
+the schematic: every cell is simulated as transistors from its xschem netlist
+with estimated wire loads, and no layout is extracted yet. Corners are tt
+(27 C), slow (ss, 0 C) and fast (ff, 70 C). The whole circuit takes its supply
+from the load, so its corners are the loads of 9, 12 and 15 kOhm.
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| PCE into 12 kOhm | at least 72% | 96.93% | 96.73% | 96.98% | schematic |
+| VCE into 12 kOhm | at least 93% (stretch 97%) | 96.95% | 96.71% | 97.12% | schematic |
+| reverse charge, worst switch and cycle, 9 to 15 kOhm | at most 2% | 0.032% | 0.022% | 0.062% | schematic |
+| gate pulses per switch and cycle, 9 to 15 kOhm | exactly 1 | 1 | 1 | 1 | schematic |
+| forward charge carried with the gate on, worst, 9 to 15 kOhm | at least 95% (own row) | 99.994% | 99.994% | 99.992% | schematic |
+| cycles to 90% from an empty Crec, 9 / 12 / 15 kOhm | at most 60 | 18 / 21 / 23 | 20 / 22 / 24 | 18 / 20 / 23 | schematic |
+| output after a cold start, 12 kOhm | at least 1.2 V at tt | 1.297 V | 1.298 V | 1.296 V | schematic |
+| quiescent draw at 1.3 V | at most 8 uA at tt | 0.68 uA | | | schematic |
+| trimmed offset, 10 samples, 0.9 / 1.3 / 1.6 V, both comparators | within 3 mV | -1.02 to +0.69 mV over all corners | | | schematic |
+| untrimmed offset, 10 samples, both comparators | reported | -2.34 to +1.34 mV | | | schematic |
+| trim reach used, mean and 3 sigma, comparator 1 / 2 | within 1 | -0.58 to +0.31 / -0.44 to +0.42 | | | schematic |
+| model PCE less transistor PCE | within 3 points | not built yet | | | model |
+
+The start-up testbench also reports the last cycle of each cold start: at tt
+and 12 kOhm its PCE is 97.04%, its VCE 97.31% and its reverse charge 0.015%.
+The design threshold of the trim is +0.505 mV (mid code, no mismatch, tt,
+27 C, 1.3 V).
+
+Five locked rows (pce, vce, reverse_charge, function_corners and startup)
+cannot be judged by signoff as they are written, because they give no reason
+for a testbench without a vdd supply. Own rows with the same figures and
+limits and that reason stand in for them, and the locked rows are listed in
+signoff/pending with reasons that start with "tool:". The PCE row asks for the
+extracted core, and active_switch is not drawn yet, so the PCE above is the
+schematic's. The VCE stretch row is missed at tt by 0.05 points.
+
+### CPU time
+
+Times of the same sign-off run on 8 cores, from each run's start to the end of
+its measurement (532 s wall and 55 CPU minutes in all).
+
+| testbench | runs | time of one run |
+|---|---|---|
+| efficiency | 12 | 16 s, at most 19 s |
+| startup | 10 | 213 s, at most 251 s |
+| trim | 100 | 11 s, at most 14 s |
+| quiescent | 1 | 6 s |
 
 ## Running it
 
