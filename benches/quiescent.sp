@@ -39,7 +39,6 @@ Xdut VIP VIN VREC VDDC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1
 
 .control
 set num_threads=1
-
 save i(Vddc)
 
 * Run one cycle to settle and one to measure.

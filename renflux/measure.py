@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from renflux import rectifier
-from renflux.waveform import MeasureError, read_wrdata, spice_number
+from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_number
 
 
 def main(argv=None):
@@ -29,12 +29,10 @@ def main(argv=None):
                 figures = rectifier.efficiency(data, rrec, crec, freq, args.settle)
             else:
                 figures = rectifier.startup(data, rrec, crec, freq)
+        print_figures(figures)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -22,15 +22,22 @@ SWITCHES = (("v(vin)", "v(gate1)", "i(vsense_n)"),
 VECTORS = ["v(vip)", "v(vin)", "v(vrec)", "v(gate1)", "v(gate2)", "i(vsense_p)", "i(vsense_n)"]
 
 
-def switch_charges(data, switch, start, stop):
-    """Forward and reverse charge through one switch in [start, stop)."""
+def switch_currents(data, switch):
+    """Forward and reverse current of one switch, zero outside its drain window."""
     drain, _, current = SWITCHES[switch]
-    time = data["time"]
     outward = -data[current]
     window = data[drain] < DRAIN_WINDOW_V
-    forward = integral(time, np.where(window, np.maximum(outward, 0.0), 0.0), start, stop)
-    reverse = integral(time, np.where(window, np.maximum(-outward, 0.0), 0.0), start, stop)
-    return forward, reverse
+    return (np.where(window, np.maximum(outward, 0.0), 0.0),
+            np.where(window, np.maximum(-outward, 0.0), 0.0))
+
+
+def forward_charge(data, switch, forward, start, stop):
+    """Integral of a switch's forward current, which must show real conduction."""
+    charge = integral(data["time"], forward, start, stop)
+    if charge < 1e-9:
+        raise MeasureError(f"switch {switch + 1} carried no forward charge "
+                           f"between {start:.4g} and {stop:.4g} s")
+    return charge
 
 
 def gated_share_pct(data, switch, start, stop):
@@ -39,16 +46,12 @@ def gated_share_pct(data, switch, start, stop):
     The rest went through the body diode, as after a dropout that left the
     switch open for the rest of the half cycle.
     """
-    drain, gate, current = SWITCHES[switch]
+    _, gate, _ = SWITCHES[switch]
     time = data["time"]
     supply = mean(time, data["v(vrec)"], start, stop)
-    outward = np.where(data[drain] < DRAIN_WINDOW_V, np.maximum(-data[current], 0.0), 0.0)
-    forward = integral(time, outward, start, stop)
-    if forward < 1e-9:
-        raise MeasureError(f"switch {switch + 1} carried no forward charge "
-                           f"between {start:.4g} and {stop:.4g} s")
-    gated = integral(time, np.where(data[gate] > 0.5 * supply, outward, 0.0), start, stop)
-    return 100.0 * gated / forward
+    forward, _ = switch_currents(data, switch)
+    gated = integral(time, np.where(data[gate] > 0.5 * supply, forward, 0.0), start, stop)
+    return 100.0 * gated / forward_charge(data, switch, forward, start, stop)
 
 
 def gate_pulses(data, switch, start, stop):
@@ -61,11 +64,10 @@ def gate_pulses(data, switch, start, stop):
 
 
 def reverse_pct(data, switch, start, stop):
-    forward, reverse = switch_charges(data, switch, start, stop)
-    if forward < 1e-9:
-        raise MeasureError(f"switch {switch + 1} carried no forward charge "
-                           f"between {start:.4g} and {stop:.4g} s")
-    return 100.0 * reverse / forward
+    """Reverse charge of one switch in [start, stop) over its forward charge, in percent."""
+    forward, reverse = switch_currents(data, switch)
+    charge = integral(data["time"], reverse, start, stop)
+    return 100.0 * charge / forward_charge(data, switch, forward, start, stop)
 
 
 def power_figures(data, rrec, crec, start, stop):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from renflux.waveform import MeasureError, read_wrdata, spice_number
+from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_number
 
 # Trip point at mid code, tt, 27 C and 1.3 V, without mismatch. Both
 # comparators read +0.5050 mV at mid code in this routine's run
@@ -408,11 +408,11 @@ def main():
     figures += [("offset_trimmed_mv", results[number]["trimmed"] * 1e3) for number in (1, 2)]
     figures += [(f"reach{number}_used", results[number]["used"]) for number in (1, 2)]
     figures += [(f"trim{number}_code", results[number]["code"]) for number in (1, 2)]
-    if not all(math.isfinite(value) for _, value in figures):
-        print("trim: failed: a figure is not finite", file=sys.stderr)
+    try:
+        print_figures(figures)
+    except MeasureError as error:
+        print(f"trim: failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -101,3 +101,11 @@ def whole_cycles(time, freq, phase_deg):
     """Number of whole cycles (starting at the phase offset) inside the run."""
     period = 1.0 / freq
     return int(math.floor((time[-1] - phase_deg / 360.0 * period) / period * (1 + 1e-9)))
+
+
+def print_figures(figures):
+    """Print (name, value) pairs as 'name = value', refusing any non-finite value."""
+    if not all(math.isfinite(value) for _, value in figures):
+        raise MeasureError("a figure is not finite")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
