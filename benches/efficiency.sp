@@ -60,6 +60,10 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 set num_threads=1
 save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 
+* Integrate with Gear, because trapezoidal steps of 10 us rang at the
+* turn-off edge and showed a false second gate pulse.
+option method=gear
+
 * Run two cycles to settle and three to measure.
 tran 1u 41.67m 0 10u uic
 set wr_singlescale

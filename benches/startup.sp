@@ -62,6 +62,10 @@ save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 * half cycle; 1e-10 S adds at most a few nA of leakage in all.
 option gmin=1e-10
 
+* Integrate with Gear, because trapezoidal steps of 10 us rang at the
+* turn-off edge and showed a false second gate pulse.
+option method=gear
+
 * Run 60 cycles and the 30 degrees at which measured cycles start.
 tran 1u 500.7m 0 10u uic
 set wr_singlescale

@@ -13,11 +13,13 @@ import numpy as np
 
 from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_number
 
-# Trip point at mid code, tt, 27 C and 1.3 V, without mismatch. Both
-# comparators read +0.5050 mV at mid code in this routine's run
+# Trip point at mid code, tt, 27 C and 1.3 V, without mismatch. The design
+# skew places it below zero, so that a part trimmed to the late edge of the
+# band still turns off before the reverse current grows. Both comparators read
+# -0.9181 mV at mid code in this routine's run
 # `signoff sim signoff/renflux.toml trim --corner tt --samples 0`, on the
 # schematic netlists of the four cells.
-DESIGN_THRESHOLD_V = 0.5050e-3
+DESIGN_THRESHOLD_V = -0.9181e-3
 
 MID_CODE = 8
 TOP_CODE = 15

@@ -36,3 +36,12 @@ C {lab_pin.sym} 620 170 0 1 {name=l19 sig_type=std_logic lab=VREC}
 C {lab_pin.sym} 620 200 0 1 {name=l20 sig_type=std_logic lab=VREC}
 C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=P2B}
 T {Mirror of MP13} 660 180 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 480 0 0 0.3 0.3 {}
+C {capa.sym} 0 600 0 0 {name=Cw_mid1 m=1 value=20f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 0 570 0 1 {name=l400 sig_type=std_logic lab=MID1}
+C {lab_pin.sym} 0 630 0 1 {name=l401 sig_type=std_logic lab=VREC}
+T {MID1: strap between two 320 um devices, 40 um, to VREC: no ground pin} 60 590 0 0 0.15 0.15 {}
+C {capa.sym} 420 600 0 0 {name=Cw_mid2 m=1 value=20f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 420 570 0 1 {name=l402 sig_type=std_logic lab=MID2}
+C {lab_pin.sym} 420 630 0 1 {name=l403 sig_type=std_logic lab=VREC}
+T {MID2: strap between two 320 um devices, 40 um, to VREC: no ground pin} 480 590 0 0 0.15 0.15 {}

@@ -204,3 +204,76 @@ C {lab_pin.sym} 1820 2420 0 1 {name=l143 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1820 2480 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 2450 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 2450 0 0 {name=l146 sig_type=std_logic lab=C2}
+T {Estimated wire loads} 0 3180 0 0 0.3 0.3 {}
+C {capa.sym} 0 3300 0 0 {name=Cw_clk m=1 value=5f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 0 3270 0 1 {name=l400 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 0 3330 0 1 {name=l401 sig_type=std_logic lab=VSS}
+T {CLK: input stage to the NAND, 30 um} 60 3290 0 0 0.15 0.15 {}
+C {capa.sym} 420 3300 0 0 {name=Cw_clkb m=1 value=5f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 420 3270 0 1 {name=l402 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 420 3330 0 1 {name=l403 sig_type=std_logic lab=VSS}
+T {CLKB: input stage to the NAND, 30 um} 480 3290 0 0 0.15 0.15 {}
+C {capa.sym} 840 3300 0 0 {name=Cw_n1 m=1 value=4f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 840 3270 0 1 {name=l404 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 840 3330 0 1 {name=l405 sig_type=std_logic lab=VSS}
+T {N1: NAND output and cross-coupling} 900 3290 0 0 0.15 0.15 {}
+C {capa.sym} 1260 3300 0 0 {name=Cw_n2 m=1 value=4f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 1260 3270 0 1 {name=l406 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1260 3330 0 1 {name=l407 sig_type=std_logic lab=VSS}
+T {N2: NAND output and cross-coupling} 1320 3290 0 0 0.15 0.15 {}
+C {capa.sym} 1680 3300 0 0 {name=Cw_ns1 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 1680 3270 0 1 {name=l408 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 1680 3330 0 1 {name=l409 sig_type=std_logic lab=VSS}
+T {NS1: local} 1740 3290 0 0 0.15 0.15 {}
+C {capa.sym} 2100 3300 0 0 {name=Cw_ns2 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 2100 3270 0 1 {name=l410 sig_type=std_logic lab=NS2}
+C {lab_pin.sym} 2100 3330 0 1 {name=l411 sig_type=std_logic lab=VSS}
+T {NS2: local} 2160 3290 0 0 0.15 0.15 {}
+C {capa.sym} 2520 3300 0 0 {name=Cw_a1 m=1 value=2f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 2520 3270 0 1 {name=l412 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 2520 3330 0 1 {name=l413 sig_type=std_logic lab=VSS}
+T {A1: local} 2580 3290 0 0 0.15 0.15 {}
+C {capa.sym} 2940 3300 0 0 {name=Cw_a2 m=1 value=2f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 2940 3270 0 1 {name=l414 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 2940 3330 0 1 {name=l415 sig_type=std_logic lab=VSS}
+T {A2: local} 3000 3290 0 0 0.15 0.15 {}
+C {capa.sym} 0 3460 0 0 {name=Cw_d1 m=1 value=3f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 0 3430 0 1 {name=l416 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 0 3490 0 1 {name=l417 sig_type=std_logic lab=VSS}
+T {D1: to the delay capacitor} 60 3450 0 0 0.15 0.15 {}
+C {capa.sym} 420 3460 0 0 {name=Cw_d2 m=1 value=3f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 420 3430 0 1 {name=l418 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 420 3490 0 1 {name=l419 sig_type=std_logic lab=VSS}
+T {D2: to the delay capacitor} 480 3450 0 0 0.15 0.15 {}
+C {capa.sym} 840 3460 0 0 {name=Cw_ds10 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 840 3430 0 1 {name=l420 sig_type=std_logic lab=DS10}
+C {lab_pin.sym} 840 3490 0 1 {name=l421 sig_type=std_logic lab=VSS}
+T {DS10: local} 900 3450 0 0 0.15 0.15 {}
+C {capa.sym} 1260 3460 0 0 {name=Cw_ds11 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 1260 3430 0 1 {name=l422 sig_type=std_logic lab=DS11}
+C {lab_pin.sym} 1260 3490 0 1 {name=l423 sig_type=std_logic lab=VSS}
+T {DS11: local} 1320 3450 0 0 0.15 0.15 {}
+C {capa.sym} 1680 3460 0 0 {name=Cw_ds12 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 1680 3430 0 1 {name=l424 sig_type=std_logic lab=DS12}
+C {lab_pin.sym} 1680 3490 0 1 {name=l425 sig_type=std_logic lab=VSS}
+T {DS12: local} 1740 3450 0 0 0.15 0.15 {}
+C {capa.sym} 2100 3460 0 0 {name=Cw_ds20 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 2100 3430 0 1 {name=l426 sig_type=std_logic lab=DS20}
+C {lab_pin.sym} 2100 3490 0 1 {name=l427 sig_type=std_logic lab=VSS}
+T {DS20: local} 2160 3450 0 0 0.15 0.15 {}
+C {capa.sym} 2520 3460 0 0 {name=Cw_ds21 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 2520 3430 0 1 {name=l428 sig_type=std_logic lab=DS21}
+C {lab_pin.sym} 2520 3490 0 1 {name=l429 sig_type=std_logic lab=VSS}
+T {DS21: local} 2580 3450 0 0 0.15 0.15 {}
+C {capa.sym} 2940 3460 0 0 {name=Cw_ds22 m=1 value=1f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 2940 3430 0 1 {name=l430 sig_type=std_logic lab=DS22}
+C {lab_pin.sym} 2940 3490 0 1 {name=l431 sig_type=std_logic lab=VSS}
+T {DS22: local} 3000 3450 0 0 0.15 0.15 {}
+C {capa.sym} 0 3620 0 0 {name=Cw_c1 m=1 value=2f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 0 3590 0 1 {name=l432 sig_type=std_logic lab=C1}
+C {lab_pin.sym} 0 3650 0 1 {name=l433 sig_type=std_logic lab=VSS}
+T {C1: local} 60 3610 0 0 0.15 0.15 {}
+C {capa.sym} 420 3620 0 0 {name=Cw_c2 m=1 value=2f footprint=1206 device="wire capacitance"}
+C {lab_pin.sym} 420 3590 0 1 {name=l434 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 420 3650 0 1 {name=l435 sig_type=std_logic lab=VSS}
+T {C2: local} 480 3610 0 0 0.15 0.15 {}
