@@ -3,9 +3,12 @@
 CELLS := power_pmos combiner active_switch phase_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/renflux.toml
+CONFIGS := signoff/renflux.toml signoff/active_switch.toml
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist unit signoff test typical trim-typical records clean
+.PHONY: all netlist layout layout-png unit signoff test typical trim-typical records crossings mismatch clean
 all: netlist
 
 # Netlist xschem cells (hierarchical cells carry their children)
@@ -14,13 +17,28 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) script
 
 netlist: $(NETLISTS)
 
+# Draw the active switch from its Magic script
+build/layout/active_switch.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/active_switch.tcl > magic.log 2>&1
+	test -s $@ || { echo "layout: no GDS written, see build/layout/magic.log" >&2; exit 1; }
+	@echo "layout: active_switch -> $@"
+
+layout: build/layout/active_switch.gds
+
+# Draw the layout picture for the documents
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/active_switch.gds doc/active_switch_layout.png
+
 # Run the measurement and trim unit tests
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# Run the whole sign-off, print the open items, fail on FAIL or ERROR
-signoff: netlist
-	scripts/signoff.sh $(CONFIG)
+# Run the whole sign-off of each configuration, print the open items and
+# the CPU time of each testbench, and fail on FAIL or ERROR
+signoff: netlist layout
+	scripts/signoff.sh $(CONFIGS)
 
 test: unit signoff
 
@@ -34,6 +52,14 @@ trim-typical: netlist
 # Repeat the recorded runs that stay outside CI
 records: netlist
 	scripts/records.sh
+
+# Run each block's testbenches at the crossings of the specification's ranges
+crossings: netlist
+	scripts/crossings.sh
+
+# Trim 100 mismatch samples at typical and 1.3 V
+mismatch: netlist
+	signoff sim $(CONFIG) trim --corner tt --samples 100 --out build/mismatch | tee build/mismatch.log
 
 clean:
 	rm -rf build

@@ -57,5 +57,8 @@ foreach ramp 10e-6 10e-3
   echo "current_pct = $&pct"
   destroy all
 end
+
+* Report the analysis time for the CPU table
+rusage time
 .endc
 .end

@@ -46,5 +46,8 @@ tran 1u 17.4m 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata quiescent.dat i(Vddc)
+
+* Report the analysis time for the CPU table
+rusage time
 .endc
 .end

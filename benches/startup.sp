@@ -62,14 +62,17 @@ save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 * half cycle; 1e-10 S adds at most a few nA of leakage in all.
 option gmin=1e-10
 
-* Integrate with Gear, because trapezoidal steps of 10 us rang at the
-* turn-off edge and showed a false second gate pulse.
-option method=gear
+* Integrate with Gear and tight steps at the comparator's decisions, as in
+* the efficiency testbench.
+option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
 
 * Run 60 cycles and the 30 degrees at which measured cycles start.
 tran 1u 500.7m 0 10u uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
+
+* Report the analysis time for the CPU table
+rusage time
 .endc
 .end

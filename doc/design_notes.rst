@@ -108,3 +108,90 @@ Long narrow nfets at ss
 nfet_01v8 at W = 0.42 um and L from 8 to 20 um has a negative Pclm at ss, and
 the simulation aborts without an operating point. Every long nfet is now
 0.5 um wide.
+
+Reverse charge at the late edge of the trimmed band
+---------------------------------------------------
+
+With the design threshold at +0.5 mV, a part trimmed three codes late (code
+11, 15 kOhm) reached 2.0015% reverse charge at ff and 70 C. Three more skew
+units (MPK2 to MPK4) now feed the B branch, which places the mid-code trip
+point 1.4 mV lower. The same case now gives about 0.7% on the schematic.
+
+Second gate pulse after an early turn-off
+-----------------------------------------
+
+At ff and 15 kOhm a part trimmed three codes early opened the switch, and the
+drain passed the re-arm detector before the slow first stage had recovered,
+so the latch re-armed while the comparator still read on and the gate pulsed
+again. The timer reset now passes a second switch, MPRY, driven by YC (the
+inverted YB), so the latch re-arms only while the comparator itself reads
+off.
+
+Leakage into the timer through a long dip of the drain
+-------------------------------------------------------
+
+An early turn-off at ff and 70 C leaves the drain below VSS for up to 450 us.
+Over that time the lvt re-arm switches leaked enough into TM to lift it past
+the NOR threshold, which cleared DIS and closed the switch a second time.
+MPR and MPRY are now regular-Vt devices.
+
+False second gate pulses in the whole-circuit transients
+--------------------------------------------------------
+
+Once every turn-off came slightly early, the comparator crossed its trip point
+again a few tens of microseconds after each turn-off. With trapezoidal steps
+of 10 us the gate rang at the turn-off edge, and with Gear at the default
+reltol the solver sometimes settled the re-arm latch in its other state, or
+at its midpoint, within one step. A run with a 0.5 us step showed neither.
+The efficiency and start-up testbenches now use Gear with reltol = 1e-4 and
+trtol = 2, which gave one clean pulse in 11 cases that had failed, and the
+pull-up chain of the output was reordered so that MP12, gated by DIS, sits
+next to OUT. A disarm latch held by charge and a keeper was tried on the way
+and dropped, because leakage drifted its held state at ff and the solver
+flipped it just as easily.
+
+Slow start of the reference at ss, 0 C and 0.9 V
+------------------------------------------------
+
+The start-up node SU only rose to 0.42 V from leakage at ss and 0 C, which
+barely turned on the regular-Vt kick device, and the reference took about
+0.5 ms to start after a 10 us supply ramp. MNS1 is now an lvt device and the
+leakage pull-up MPS is 1 um wide, which starts it within 0.1 ms. The bias
+start-up testbench also integrates with Gear, because trapezoidal steps rang
+on the timer capacitor once its reset switch closed.
+
+Vias missing from the written GDS
+---------------------------------
+
+The first top-level layout passed Magic's own extraction but failed LVS in
+the sign-off, which reads the GDS: the VDD, PB and NB connections into the
+pieces were open. Magic writes no via2 cut for a contact narrower than 0.28 um
+and no via3 cut under 0.32 um. The top-level script now draws via2 at 0.30 um
+and via3 at 0.34 um.
+
+Shorted control tracks over the core
+------------------------------------
+
+The first routing over the core shorted PB, NB and Y, because the met3 drop
+from NB's track to its pad crossed the tracks above it. A track now lies
+lower the farther right its pad is, and NB continues to the trim array on
+met4.
+
+Trim hold too close to the code-0 trip point
+--------------------------------------------
+
+On the extracted block at ff, one mismatch sample tripped near -9.5 mV at
+code 0, and a read that held the drain at -10 mV chattered through the hold.
+Each read now holds the drain 8 mV below the trip point that it expects, or
+at -10 mV, whichever is lower.
+
+Design threshold after extraction
+---------------------------------
+
+The extracted comparator trips 0.33 mV higher at mid code than the
+schematic, because the matched devices are drawn as split units. The design
+threshold is now read on the extracted core (-0.5843 mV). The block mode of
+the trim routine first read it 31 uV away from the whole-circuit mode,
+because it lacked the rectifier's own wiring to the switch. Its testbench now
+reads the drain at the pin, one ohm of wire ahead of the switch, and feeds
+the supply through the two-ohm strap, and the two agree within 7 uV.

@@ -16,10 +16,10 @@ from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_num
 # Trip point at mid code, tt, 27 C and 1.3 V, without mismatch. The design
 # skew places it below zero, so that a part trimmed to the late edge of the
 # band still turns off before the reverse current grows. Both comparators read
-# -0.9181 mV at mid code in this routine's run
-# `signoff sim signoff/renflux.toml trim --corner tt --samples 0`, on the
-# schematic netlists of the four cells.
-DESIGN_THRESHOLD_V = -0.9181e-3
+# -0.5843 mV at mid code in this routine's run
+# `signoff sim signoff/renflux.toml trim --corner tt --samples 0`, with the
+# extracted active_switch, and the block mode reads the same within 10 uV.
+DESIGN_THRESHOLD_V = -0.5843e-3
 
 MID_CODE = 8
 TOP_CODE = 15
@@ -34,6 +34,11 @@ ARM_S = 20e-6
 EDGE_S = 1e-6
 STEP_V = -10e-3
 HOLD_S = 150e-6
+
+# A read holds the drain at least CLEAR_V below the trip point that it
+# expects. At -10 mV alone, an extracted part at code 0, whose trip point
+# lies near -9.5 mV, chattered through the hold.
+CLEAR_V = 8e-3
 RAMP_V_PER_S = 20.0
 
 # Limit the time step to 2 us, so 40 uV of ramp. Reads then land within about
@@ -59,6 +64,9 @@ OPEN_OHM = 1e12
 # Comparator 1 switches VIN, comparator 2 switches VIP
 COMPARATORS = {1: {"drain": "vin", "gate": "gate1", "source": "vdrain1", "other": "vdrain2"},
                2: {"drain": "vip", "gate": "gate2", "source": "vdrain2", "other": "vdrain1"}}
+
+# The block testbench holds one active_switch, read as comparator 1
+BLOCK_COMPARATORS = {1: {"drain": "d", "gate": "gate", "source": "vdrain1", "other": None}}
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
@@ -118,9 +126,11 @@ def trip_point(data, drain, gate, step_time, ramp_start):
     return float(np.interp(edges[0], time, data[f"v({drain})"]))
 
 
-def trip_from_file(path, comparator, step_time, ramp_start, stop):
-    """Trip point from one read's wrdata file, which must cover the whole ramp."""
-    names = COMPARATORS[comparator]
+def trip_from_file(path, names, step_time, ramp_start, stop):
+    """Trip point from one read's wrdata file, which must cover the whole ramp.
+
+    names holds the drain and gate vectors of the comparator read.
+    """
     data = read_wrdata(path, [f"v({names['drain']})", f"v({names['gate']})", "v(vrec)"])
     if data["time"][-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path}: the run stops at {data['time'][-1]:.6g} s, short of {stop:.6g} s")
@@ -142,6 +152,11 @@ def ramp_ends(expected, margin):
     if expected + margin >= wide:
         return [wide]
     return [expected + margin, wide]
+
+
+def step_level(expected):
+    """Drain level of the hold, a clear forward value below the expected trip point."""
+    return min(STEP_V, expected - CLEAR_V)
 
 
 def nearer_code(trips, lower, upper, threshold):
@@ -211,17 +226,45 @@ def deck_text(header, netlist, top):
              "* drains",
              f"Vdrain1 DRIVE1 0 pwl(0 {TRIM_VDD} 1 {TRIM_VDD})", f"Rdrain1 DRIVE1 VIN {SOURCE_OHM}",
              f"Vdrain2 DRIVE2 0 pwl(0 {TRIM_VDD} 1 {TRIM_VDD})", f"Rdrain2 DRIVE2 VIP {SOURCE_OHM}", "",
-             "* trim pins at mid code"]
-    for comparator in (1, 2):
+             "* trim pins at mid code", *trim_pins((1, 2))]
+    pins = " ".join(f"TRIM{comparator}_{bit}" for comparator in (1, 2) for bit in (3, 2, 1, 0))
+    lines += ["", f"Xdut VIP VIN VREC 0 {pins} GATE1 GATE2 renflux", "",
+              ".save v(vin) v(vip) v(gate1) v(gate2) v(vrec)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_deck_text(header, netlist):
+    """The same forcing around one active_switch, which names no other cell.
+
+    The block sees the rectifier's own wiring to it: the drain is read at the
+    pin, one ohm of wire ahead of the switch, and the supply comes through
+    the two-ohm strap, with the top level's estimated wire loads.
+    """
+    lines = ["* Renflux active switch trim testbench",
+             f'.include "{header}"', f'.include "{netlist}"', "",
+             "* forced supply and the strap to the block",
+             f"Vrec VREC_FORCE 0 dc {TRIM_VDD}", "Rrec VREC_FORCE VREC 1", "Crec VREC 0 10u",
+             "Rstrap VREC VDDC 2", "Cstrap VDDC 0 50f", "",
+             "* drain at the pin and its wire to the switch",
+             f"Vdrain1 DRIVE1 0 pwl(0 {TRIM_VDD} 1 {TRIM_VDD})", f"Rdrain1 DRIVE1 D {SOURCE_OHM}",
+             "Cpin D 0 100f", "Rwire D DSW 1", "Cwire DSW 0 30f", "Cgate GATE 0 5f", "",
+             "* trim pins at mid code", *trim_pins((1,))]
+    pins = " ".join(f"TRIM1_{bit}" for bit in (3, 2, 1, 0))
+    lines += ["", f"Xdut DSW 0 VDDC {pins} GATE active_switch", "",
+              ".save v(d) v(gate) v(vrec)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_pins(comparators):
+    """Pull-up and pull-down resistors of each trim pin, set to mid code."""
+    lines = []
+    for comparator in comparators:
         for bit in (3, 2, 1, 0):
             high = (MID_CODE >> bit) & 1
             pin = f"TRIM{comparator}_{bit}"
             lines.append(f"Rtrim{comparator}_{bit}h {pin} VREC {TRIM_OHM if high else OPEN_OHM:g}")
             lines.append(f"Rtrim{comparator}_{bit}l {pin} 0 {OPEN_OHM if high else TRIM_OHM:g}")
-    pins = " ".join(f"TRIM{comparator}_{bit}" for comparator in (1, 2) for bit in (3, 2, 1, 0))
-    lines += ["", f"Xdut VIP VIN VREC 0 {pins} GATE1 GATE2 renflux", "",
-              ".save v(vin) v(vip) v(gate1) v(gate2) v(vrec)", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def ngspice_errors(lines):
@@ -289,10 +332,15 @@ class Ngspice:
 class Bench:
     """The trim testbench in one ngspice process, holding one mismatch sample."""
 
-    def __init__(self, folder, header, netlist, top):
+    def __init__(self, folder, header, netlist, top=None):
         self.folder = folder
         deck = folder / "trim.sp"
-        deck.write_text(deck_text(header, netlist, top))
+        if top is None:
+            self.comparators = BLOCK_COMPARATORS
+            deck.write_text(block_deck_text(header, netlist))
+        else:
+            self.comparators = COMPARATORS
+            deck.write_text(deck_text(header, netlist, top))
         self.spice = Ngspice(deck, folder / "ngspice.log")
 
     def close(self):
@@ -303,32 +351,33 @@ class Bench:
         ends = ramp_ends(expected, margin)
         for attempt, top in enumerate(ends):
             try:
-                return self.ramp(comparator, code, temp, vdd, top)
+                return self.ramp(comparator, code, temp, vdd, step_level(expected), top)
             except StillClosed as error:
                 if attempt == len(ends) - 1:
                     raise
                 print(f"trim: {error}, reading again up to {ends[-1] * 1e3:.1f} mV", file=sys.stderr)
 
-    def ramp(self, comparator, code, temp, vdd, top):
-        names = COMPARATORS[comparator]
-        if top <= STEP_V + 1e-3:
+    def ramp(self, comparator, code, temp, vdd, bottom, top):
+        names = self.comparators[comparator]
+        if top <= bottom + 1e-3:
             raise MeasureError(f"ramp end {top * 1e3:.2f} mV lies below the step")
 
         # Arm at VREC, step down, hold closed, then ramp slowly
         started = time.monotonic()
         step_time = ARM_S
         ramp_start = step_time + EDGE_S + HOLD_S
-        stop = ramp_start + (top - STEP_V) / RAMP_V_PER_S
-        drain = pwl([(0, vdd), (step_time, vdd), (step_time + EDGE_S, STEP_V), (ramp_start, STEP_V),
+        stop = ramp_start + (top - bottom) / RAMP_V_PER_S
+        drain = pwl([(0, vdd), (step_time, vdd), (step_time + EDGE_S, bottom), (ramp_start, bottom),
                      (stop, top), (stop + 1, top)])
         # Change temperature in the running process to keep its mismatch draw.
         # Reads at 70 C agree to every digit with a process started at 70 C.
         commands = [f"option temp={temp:g}", f"alter vrec dc = {vdd:.9g}",
-                    f"alter @{names['source']}[pwl] = {drain}",
-                    f"alter @{names['other']}[pwl] = {pwl([(0, vdd), (1, vdd)])}"]
+                    f"alter @{names['source']}[pwl] = {drain}"]
+        if names["other"]:
+            commands.append(f"alter @{names['other']}[pwl] = {pwl([(0, vdd), (1, vdd)])}")
 
         # Set the code under test, the other comparator at mid code
-        for number in (1, 2):
+        for number in self.comparators:
             value = code if number == comparator else MID_CODE
             for bit in (3, 2, 1, 0):
                 high = (value >> bit) & 1
@@ -342,7 +391,7 @@ class Bench:
                      "destroy all"]
         self.spice.send(commands)
 
-        trip = trip_from_file(data_file, comparator, step_time, ramp_start, stop)
+        trip = trip_from_file(data_file, names, step_time, ramp_start, stop)
         print(f"trim: comparator {comparator} code {code:2d} at {temp:g} C and {vdd:g} V "
               f"trips at {trip * 1e3:+.3f} mV ({time.monotonic() - started:.1f} s)", file=sys.stderr)
         return trip
@@ -380,16 +429,18 @@ def environment(name):
     return value
 
 
-def main():
+def main(argv=None):
+    block = "--block" in (sys.argv[1:] if argv is None else argv)
+    numbers = (1,) if block else (1, 2)
     try:
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         folder = Path(environment("SIGNOFF_DIR")).resolve()
         temp = spice_number(environment("SIGNOFF_TEMP"))
         vdd = spice_number(environment("SIGNOFF_VDD"))
-        top = (Path.cwd() / "spice" / "renflux.spice").resolve()
+        top = None if block else (Path.cwd() / "spice" / "renflux.spice").resolve()
         for path in (header, netlist, top):
-            if not path.is_file():
+            if path is not None and not path.is_file():
                 raise MeasureError(f"{path} does not exist")
         if not 0.5 < vdd < 2.0 or not -60 <= temp <= 150:
             raise MeasureError(f"corner {vdd:g} V, {temp:g} C is out of range")
@@ -397,7 +448,7 @@ def main():
 
         bench = Bench(folder, header, netlist, top)
         try:
-            results = {comparator: trim_comparator(bench, comparator, temp, vdd) for comparator in (1, 2)}
+            results = {comparator: trim_comparator(bench, comparator, temp, vdd) for comparator in numbers}
         finally:
             bench.close()
             usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -406,10 +457,10 @@ def main():
         print(f"trim: failed: {error}", file=sys.stderr)
         return 1
 
-    figures = [("offset_untrimmed_mv", results[number]["offset"] * 1e3) for number in (1, 2)]
-    figures += [("offset_trimmed_mv", results[number]["trimmed"] * 1e3) for number in (1, 2)]
-    figures += [(f"reach{number}_used", results[number]["used"]) for number in (1, 2)]
-    figures += [(f"trim{number}_code", results[number]["code"]) for number in (1, 2)]
+    figures = [("offset_untrimmed_mv", results[number]["offset"] * 1e3) for number in numbers]
+    figures += [("offset_trimmed_mv", results[number]["trimmed"] * 1e3) for number in numbers]
+    figures += [(f"reach{number}_used", results[number]["used"]) for number in numbers]
+    figures += [(f"trim{number}_code", results[number]["code"]) for number in numbers]
     try:
         print_figures(figures)
     except MeasureError as error:

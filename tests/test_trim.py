@@ -104,11 +104,37 @@ def test_trip_from_file(tmp_path):
     print("reading a trip point from a wrdata file")
     path = tmp_path / "trip1.dat"
     write_wrdata(path, synthetic(2.5e-3), ["v(vin)", "v(gate1)", "v(vrec)"])
-    assert trim.trip_from_file(path, 1, STEP_TIME, RAMP_START, STOP) == pytest.approx(2.5e-3, abs=20e-6)
+    assert trim.trip_from_file(path, trim.COMPARATORS[1], STEP_TIME, RAMP_START, STOP) == pytest.approx(2.5e-3, abs=20e-6)
 
     print("a run that stops short fails")
     with pytest.raises(MeasureError, match="short of"):
-        trim.trip_from_file(path, 1, STEP_TIME, RAMP_START, STOP * 1.1)
+        trim.trip_from_file(path, trim.COMPARATORS[1], STEP_TIME, RAMP_START, STOP * 1.1)
+
+
+def test_trip_from_block_file(tmp_path):
+    print("the block testbench's file names the drain D and the gate GATE")
+    path = tmp_path / "trip1.dat"
+    write_wrdata(path, synthetic(-0.8e-3, drain="d", gate="gate"), ["v(d)", "v(gate)", "v(vrec)"])
+    names = trim.BLOCK_COMPARATORS[1]
+    assert trim.trip_from_file(path, names, STEP_TIME, RAMP_START, STOP) == pytest.approx(-0.8e-3, abs=20e-6)
+    with pytest.raises(MeasureError, match="missing"):
+        trim.trip_from_file(path, trim.COMPARATORS[1], STEP_TIME, RAMP_START, STOP)
+
+
+def test_block_deck_names_only_the_active_switch():
+    print("the block deck instantiates active_switch and no other cell")
+    deck = trim.block_deck_text("/run/header.spice", "/run/cells.spice")
+    instances = [line.split() for line in deck.split("\n") if line[:1].upper() == "X"]
+    assert len(instances) == 1 and instances[0][-1] == "active_switch"
+    assert instances[0][:4] == ["Xdut", "DSW", "0", "VDDC"] and instances[0][-2] == "GATE"
+    body = [line for line in deck.lower().split("\n") if not line.startswith("*")]
+    for name in ("renflux", "power_pmos", "combiner", "phase_gen", "comparator", "trim_dac"):
+        assert not any(name in line for line in body), name
+    assert "renflux.spice" not in deck and deck.count(".include") == 2
+
+    print("the whole-circuit deck holds the top level")
+    whole = trim.deck_text("/run/header.spice", "/run/cells.spice", "/project/spice/renflux.spice")
+    assert "renflux.spice" in whole and " renflux\n" in whole
 
 
 def test_bad_files_fail(tmp_path):
@@ -117,7 +143,7 @@ def test_bad_files_fail(tmp_path):
 
     print("a missing file fails")
     with pytest.raises(MeasureError):
-        trim.trip_from_file(tmp_path / "absent.dat", 1, STEP_TIME, RAMP_START, STOP)
+        trim.trip_from_file(tmp_path / "absent.dat", trim.COMPARATORS[1], STEP_TIME, RAMP_START, STOP)
 
     print("a garbled line fails")
     garbled = tmp_path / "garbled.dat"
@@ -126,23 +152,23 @@ def test_bad_files_fail(tmp_path):
     lines[200] = lines[200].replace("e-", "x-", 1)
     garbled.write_text("\n".join(lines))
     with pytest.raises(MeasureError):
-        trim.trip_from_file(garbled, 1, STEP_TIME, RAMP_START, STOP)
+        trim.trip_from_file(garbled, trim.COMPARATORS[1], STEP_TIME, RAMP_START, STOP)
 
     print("a missing column fails")
     short = tmp_path / "short.dat"
     write_wrdata(short, good, ["v(vin)", "v(vrec)"])
     with pytest.raises(MeasureError, match="missing"):
-        trim.trip_from_file(short, 1, STEP_TIME, RAMP_START, STOP)
+        trim.trip_from_file(short, trim.COMPARATORS[1], STEP_TIME, RAMP_START, STOP)
 
     print("a file for the other switch fails")
     with pytest.raises(MeasureError, match="missing"):
-        trim.trip_from_file(short, 2, STEP_TIME, RAMP_START, STOP)
+        trim.trip_from_file(short, trim.COMPARATORS[2], STEP_TIME, RAMP_START, STOP)
 
     print("an empty file fails")
     empty = tmp_path / "empty.dat"
     empty.write_text("")
     with pytest.raises(MeasureError):
-        trim.trip_from_file(empty, 1, STEP_TIME, RAMP_START, STOP)
+        trim.trip_from_file(empty, trim.COMPARATORS[1], STEP_TIME, RAMP_START, STOP)
 
 
 def table(mid_volts, steps_volts):
@@ -239,6 +265,14 @@ def test_ramp_ends():
     assert trim.ramp_ends(wide, 5e-3) == [wide]
 
 
+def test_step_level():
+    print("the hold sits at -10 mV, or 8 mV below a lower expected trip point")
+    assert trim.step_level(-0.9e-3) == pytest.approx(-10e-3)
+    assert trim.step_level(4.0e-3) == pytest.approx(-10e-3)
+    assert trim.step_level(-8.8e-3) == pytest.approx(-16.8e-3)
+    assert trim.step_level(-14.0e-3) < trim.step_level(-9.0e-3) < -16e-3
+
+
 def test_expected_trip():
     print("the mid read expects the design threshold")
     assert trim.expected_trip({}, 8) == (trim.DESIGN_THRESHOLD_V, trim.MID_MARGIN_V)
@@ -292,7 +326,7 @@ def run_main(monkeypatch, tmp_path, bench, temp="27", vdd="1.3"):
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     monkeypatch.setattr(trim, "Bench", lambda *args: bench)
     monkeypatch.setattr(trim, "DESIGN_THRESHOLD_V", 0.0)
-    return trim.main()
+    return trim.main([])
 
 
 def test_main_prints_in_order(monkeypatch, tmp_path, capsys):
@@ -323,6 +357,32 @@ def test_main_reuses_reads_at_trim_conditions(monkeypatch, tmp_path, capsys):
     assert len(bench.reads) == len(set(bench.reads))
 
 
+def test_main_block_mode_prints_one_comparator(monkeypatch, tmp_path, capsys):
+    print("block mode trims comparator 1 alone and needs no top level")
+    capsys.readouterr()
+    tables = {1: table(-2.2e-3, [1e-3] * 15)}
+    bench = TableBench(tables)
+    (tmp_path / "header.spice").write_text("* empty\n")
+    (tmp_path / "cells.spice").write_text("* empty\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.3")
+    made = []
+    monkeypatch.setattr(trim, "Bench", lambda *args: made.append(args) or bench)
+    monkeypatch.setattr(trim, "DESIGN_THRESHOLD_V", 0.0)
+    assert trim.main(["--block"]) == 0
+    assert made[0][3] is None
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert [line.split(" = ")[0] for line in lines] == ["offset_untrimmed_mv", "offset_trimmed_mv",
+                                                         "reach1_used", "trim1_code"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(-2.2)
+    assert int(float(lines[3].split(" = ")[1])) == 10
+    assert {read[0] for read in bench.reads} == {1}
+
+
 def test_main_fails_without_figures(monkeypatch, tmp_path, capsys):
     print("a failed read exits non-zero and prints no figure")
     capsys.readouterr()
@@ -338,5 +398,5 @@ def test_main_needs_signoff(monkeypatch, capsys):
     print("without signoff's variables the routine fails")
     capsys.readouterr()
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert trim.main() != 0
+    assert trim.main([]) != 0
     assert capsys.readouterr().out == ""

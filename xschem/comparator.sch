@@ -254,11 +254,11 @@ C {lab_pin.sym} 2500 480 0 0 {name=l159 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2540 480 0 1 {name=l160 sig_type=std_logic lab=VDD}
 T {MP15: blocks OUT while the bias starts, L = 1 um against lvt leakage at ff} 2630 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 640 0 0 {name=MP12 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2540 670 0 1 {name=l161 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 2540 610 0 1 {name=l162 sig_type=std_logic lab=NG2}
+C {lab_pin.sym} 2540 670 0 1 {name=l161 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2540 610 0 1 {name=l162 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 2500 640 0 0 {name=l163 sig_type=std_logic lab=DIS}
 C {lab_pin.sym} 2540 640 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {MP12: NOR with MP10, blocks OUT while disarmed} 2630 630 0 0 0.15 0.15 {}
+T {MP12: blocks OUT while disarmed, next to OUT so that a step on YB cannot reach it} 2630 630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 640 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2960 610 0 1 {name=l165 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2960 670 0 1 {name=l166 sig_type=std_logic lab=VSS}
@@ -266,11 +266,11 @@ C {lab_pin.sym} 2920 640 0 0 {name=l167 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2960 640 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {MN15: holds OUT low while the bias starts} 3050 630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 800 0 0 {name=MP10 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2540 830 0 1 {name=l169 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2540 770 0 1 {name=l170 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 2540 830 0 1 {name=l169 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 2540 770 0 1 {name=l170 sig_type=std_logic lab=NG2}
 C {lab_pin.sym} 2500 800 0 0 {name=l171 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 2540 800 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {MP10: drives the switch gate} 2630 790 0 0 0.15 0.15 {}
+T {MP10: drives the switch gate through MP12} 2630 790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 800 0 0 {name=MN8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 770 0 1 {name=l173 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2960 830 0 1 {name=l174 sig_type=std_logic lab=VSS}
@@ -307,12 +307,12 @@ C {lab_pin.sym} 3380 1150 0 1 {name=l194 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3340 1120 0 0 {name=l195 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3380 1120 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {MN14: NOR of TM and OUT} 3470 1110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3780 640 0 0 {name=MPR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3780 640 0 0 {name=MPR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3800 670 0 1 {name=l197 sig_type=std_logic lab=TR}
 C {lab_pin.sym} 3800 610 0 1 {name=l198 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3760 640 0 0 {name=l199 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 3800 640 0 1 {name=l200 sig_type=std_logic lab=VDD}
-T {MPR: re-arm while the drain is high} 3890 630 0 0 0.15 0.15 {}
+T {MPR: re-arm while the drain is high; regular Vt, because lvt leakage charged TM through a long dip of the drain at ff} 3890 630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 800 0 0 {name=MNT2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3800 770 0 1 {name=l201 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 3800 830 0 1 {name=l202 sig_type=std_logic lab=NT}
@@ -354,12 +354,12 @@ C {lab_pin.sym} 4180 1280 0 0 {name=l225 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 4220 1280 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {MND: re-arms above about 0.45 V, where it sinks the MPDS current} 4310 1270 0 0 0.15 0.15 {}
 T {Re-arm gate and design skew} 0 1480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MPRY L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPRY L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 1 {name=l300 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 20 1570 0 1 {name=l301 sig_type=std_logic lab=TR}
 C {lab_pin.sym} -20 1600 0 0 {name=l302 sig_type=std_logic lab=YC}
 C {lab_pin.sym} 20 1600 0 1 {name=l303 sig_type=std_logic lab=VDD}
-T {MPRY: re-arm only while the comparator reads off} 110 1590 0 0 0.15 0.15 {}
+T {MPRY: re-arm only while the comparator reads off; regular Vt against leakage into TM} 110 1590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1600 0 0 {name=MPYC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1630 0 1 {name=l304 sig_type=std_logic lab=YC}
 C {lab_pin.sym} 440 1570 0 1 {name=l305 sig_type=std_logic lab=VDD}
@@ -390,128 +390,3 @@ C {lab_pin.sym} 1700 1570 0 1 {name=l321 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660 1600 0 0 {name=l322 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1700 1600 0 1 {name=l323 sig_type=std_logic lab=VDD}
 T {MPK4: design skew, same as a DAC unit} 1790 1590 0 0 0.15 0.15 {}
-T {Estimated wire loads, until extraction} 0 1980 0 0 0.3 0.3 {}
-C {capa.sym} 0 2100 0 0 {name=Cw_pb m=1 value=6f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 2070 0 1 {name=l400 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 0 2130 0 1 {name=l401 sig_type=std_logic lab=VSS}
-T {PB: gate line along seven 20 um pfets} 60 2090 0 0 0.15 0.15 {}
-C {capa.sym} 420 2100 0 0 {name=Cw_nb m=1 value=5f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 2070 0 1 {name=l402 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 420 2130 0 1 {name=l403 sig_type=std_logic lab=VSS}
-T {NB: to the 1:8 pair, MNU and the timer} 480 2090 0 0 0.15 0.15 {}
-C {capa.sym} 840 2100 0 0 {name=Cw_vc m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 2070 0 1 {name=l404 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 840 2130 0 1 {name=l405 sig_type=std_logic lab=VSS}
-T {VC: cascode gate line} 900 2090 0 0 0.15 0.15 {}
-C {capa.sym} 1260 2100 0 0 {name=Cw_sr m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 2070 0 1 {name=l406 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1260 2130 0 1 {name=l407 sig_type=std_logic lab=VSS}
-T {SR: local} 1320 2090 0 0 0.15 0.15 {}
-C {capa.sym} 1680 2100 0 0 {name=Cw_sr1 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1680 2070 0 1 {name=l408 sig_type=std_logic lab=SR1}
-C {lab_pin.sym} 1680 2130 0 1 {name=l409 sig_type=std_logic lab=VSS}
-T {SR1: local} 1740 2090 0 0 0.15 0.15 {}
-C {capa.sym} 2100 2100 0 0 {name=Cw_sr2 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2100 2070 0 1 {name=l410 sig_type=std_logic lab=SR2}
-C {lab_pin.sym} 2100 2130 0 1 {name=l411 sig_type=std_logic lab=VSS}
-T {SR2: local} 2160 2090 0 0 0.15 0.15 {}
-C {capa.sym} 2520 2100 0 0 {name=Cw_sr3 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2520 2070 0 1 {name=l412 sig_type=std_logic lab=SR3}
-C {lab_pin.sym} 2520 2130 0 1 {name=l413 sig_type=std_logic lab=VSS}
-T {SR3: local} 2580 2090 0 0 0.15 0.15 {}
-C {capa.sym} 2940 2100 0 0 {name=Cw_sr4 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2940 2070 0 1 {name=l414 sig_type=std_logic lab=SR4}
-C {lab_pin.sym} 2940 2130 0 1 {name=l415 sig_type=std_logic lab=VSS}
-T {SR4: local} 3000 2090 0 0 0.15 0.15 {}
-C {capa.sym} 0 2260 0 0 {name=Cw_sr5 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 2230 0 1 {name=l416 sig_type=std_logic lab=SR5}
-C {lab_pin.sym} 0 2290 0 1 {name=l417 sig_type=std_logic lab=VSS}
-T {SR5: local} 60 2250 0 0 0.15 0.15 {}
-C {capa.sym} 420 2260 0 0 {name=Cw_su m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 2230 0 1 {name=l418 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 420 2290 0 1 {name=l419 sig_type=std_logic lab=VSS}
-T {SU: start-up node to the output NOR} 480 2250 0 0 0.15 0.15 {}
-C {capa.sym} 840 2260 0 0 {name=Cw_ibias m=1 value=5f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 2230 0 1 {name=l420 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 840 2290 0 1 {name=l421 sig_type=std_logic lab=VSS}
-T {IBIAS: along the unit array} 900 2250 0 0 0.15 0.15 {}
-C {capa.sym} 1260 2260 0 0 {name=Cw_itrima m=1 value=5f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 2230 0 1 {name=l422 sig_type=std_logic lab=ITRIMA}
-C {lab_pin.sym} 1260 2290 0 1 {name=l423 sig_type=std_logic lab=VSS}
-T {ITRIMA: array to the input row} 1320 2250 0 0 0.15 0.15 {}
-C {capa.sym} 1680 2260 0 0 {name=Cw_itrimb m=1 value=5f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1680 2230 0 1 {name=l424 sig_type=std_logic lab=ITRIMB}
-C {lab_pin.sym} 1680 2290 0 1 {name=l425 sig_type=std_logic lab=VSS}
-T {ITRIMB: array to the input row} 1740 2250 0 0 0.15 0.15 {}
-C {capa.sym} 2100 2260 0 0 {name=Cw_x m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2100 2230 0 1 {name=l426 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2100 2290 0 1 {name=l427 sig_type=std_logic lab=VSS}
-T {X: load row to cascode} 2160 2250 0 0 0.15 0.15 {}
-C {capa.sym} 2520 2260 0 0 {name=Cw_y m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2520 2230 0 1 {name=l428 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2520 2290 0 1 {name=l429 sig_type=std_logic lab=VSS}
-T {Y: load row to the inverter} 2580 2250 0 0 0.15 0.15 {}
-C {capa.sym} 2940 2260 0 0 {name=Cw_n5 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2940 2230 0 1 {name=l430 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 2940 2290 0 1 {name=l431 sig_type=std_logic lab=VSS}
-T {N5: local} 3000 2250 0 0 0.15 0.15 {}
-C {capa.sym} 0 2420 0 0 {name=Cw_n6 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 2390 0 1 {name=l432 sig_type=std_logic lab=N6}
-C {lab_pin.sym} 0 2450 0 1 {name=l433 sig_type=std_logic lab=VSS}
-T {N6: local} 60 2410 0 0 0.15 0.15 {}
-C {capa.sym} 420 2420 0 0 {name=Cw_yp m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 2390 0 1 {name=l434 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 420 2450 0 1 {name=l435 sig_type=std_logic lab=VSS}
-T {YP: local} 480 2410 0 0 0.15 0.15 {}
-C {capa.sym} 840 2420 0 0 {name=Cw_yb m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 2390 0 1 {name=l436 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 840 2450 0 1 {name=l437 sig_type=std_logic lab=VSS}
-T {YB: to the NOR and YC inverter} 900 2410 0 0 0.15 0.15 {}
-C {capa.sym} 1260 2420 0 0 {name=Cw_ng m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 2390 0 1 {name=l438 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1260 2450 0 1 {name=l439 sig_type=std_logic lab=VSS}
-T {NG: local} 1320 2410 0 0 0.15 0.15 {}
-C {capa.sym} 1680 2420 0 0 {name=Cw_ng2 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1680 2390 0 1 {name=l440 sig_type=std_logic lab=NG2}
-C {lab_pin.sym} 1680 2450 0 1 {name=l441 sig_type=std_logic lab=VSS}
-T {NG2: local} 1740 2410 0 0 0.15 0.15 {}
-C {capa.sym} 2100 2420 0 0 {name=Cw_dis m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2100 2390 0 1 {name=l442 sig_type=std_logic lab=DIS}
-C {lab_pin.sym} 2100 2450 0 1 {name=l443 sig_type=std_logic lab=VSS}
-T {DIS: to the NOR and pull-down} 2160 2410 0 0 0.15 0.15 {}
-C {capa.sym} 2520 2420 0 0 {name=Cw_nd m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2520 2390 0 1 {name=l444 sig_type=std_logic lab=ND}
-C {lab_pin.sym} 2520 2450 0 1 {name=l445 sig_type=std_logic lab=VSS}
-T {ND: local} 2580 2410 0 0 0.15 0.15 {}
-C {capa.sym} 2940 2420 0 0 {name=Cw_tm m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2940 2390 0 1 {name=l446 sig_type=std_logic lab=TM}
-C {lab_pin.sym} 2940 2450 0 1 {name=l447 sig_type=std_logic lab=VSS}
-T {TM: to the timer capacitor} 3000 2410 0 0 0.15 0.15 {}
-C {capa.sym} 0 2580 0 0 {name=Cw_nt m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 2550 0 1 {name=l448 sig_type=std_logic lab=NT}
-C {lab_pin.sym} 0 2610 0 1 {name=l449 sig_type=std_logic lab=VSS}
-T {NT: local} 60 2570 0 0 0.15 0.15 {}
-C {capa.sym} 420 2580 0 0 {name=Cw_nt2 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 2550 0 1 {name=l450 sig_type=std_logic lab=NT2}
-C {lab_pin.sym} 420 2610 0 1 {name=l451 sig_type=std_logic lab=VSS}
-T {NT2: local} 480 2570 0 0 0.15 0.15 {}
-C {capa.sym} 840 2580 0 0 {name=Cw_dp m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 2550 0 1 {name=l452 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 840 2610 0 1 {name=l453 sig_type=std_logic lab=VSS}
-T {DP: local} 900 2570 0 0 0.15 0.15 {}
-C {capa.sym} 1260 2580 0 0 {name=Cw_dl m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 2550 0 1 {name=l454 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 1260 2610 0 1 {name=l455 sig_type=std_logic lab=VSS}
-T {DL: local} 1320 2570 0 0 0.15 0.15 {}
-C {capa.sym} 1680 2580 0 0 {name=Cw_tr m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1680 2550 0 1 {name=l456 sig_type=std_logic lab=TR}
-C {lab_pin.sym} 1680 2610 0 1 {name=l457 sig_type=std_logic lab=VSS}
-T {TR: local} 1740 2570 0 0 0.15 0.15 {}
-C {capa.sym} 2100 2580 0 0 {name=Cw_yc m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2100 2550 0 1 {name=l458 sig_type=std_logic lab=YC}
-C {lab_pin.sym} 2100 2610 0 1 {name=l459 sig_type=std_logic lab=VSS}
-T {YC: local} 2160 2570 0 0 0.15 0.15 {}
-C {capa.sym} 2520 2580 0 0 {name=Cw_inp m=1 value=8f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2520 2550 0 1 {name=l460 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 2520 2610 0 1 {name=l461 sig_type=std_logic lab=VSS}
-T {INP: Kelvin line from the switch drain} 2580 2570 0 0 0.15 0.15 {}

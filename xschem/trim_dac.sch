@@ -203,52 +203,3 @@ C {lab_pin.sym} 2960 530 0 1 {name=l389 sig_type=std_logic lab=IOUTB}
 C {lab_pin.sym} 2920 560 0 0 {name=l390 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 2960 560 0 1 {name=l391 sig_type=std_logic lab=VSS}
 T {MSB3: to B when the bit is low} 3050 550 0 0 0.15 0.15 {}
-T {Estimated wire loads, until extraction} 0 880 0 0 0.3 0.3 {}
-C {capa.sym} 0 1000 0 0 {name=Cw_tb0 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 970 0 1 {name=l400 sig_type=std_logic lab=TB0}
-C {lab_pin.sym} 0 1030 0 1 {name=l401 sig_type=std_logic lab=VSS}
-T {TB0: along the B switches} 60 990 0 0 0.15 0.15 {}
-C {capa.sym} 420 1000 0 0 {name=Cw_tb1 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 970 0 1 {name=l402 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 420 1030 0 1 {name=l403 sig_type=std_logic lab=VSS}
-T {TB1: along the B switches} 480 990 0 0 0.15 0.15 {}
-C {capa.sym} 840 1000 0 0 {name=Cw_tb2 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 970 0 1 {name=l404 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 840 1030 0 1 {name=l405 sig_type=std_logic lab=VSS}
-T {TB2: along the B switches} 900 990 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1000 0 0 {name=Cw_tb3 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 970 0 1 {name=l406 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 1260 1030 0 1 {name=l407 sig_type=std_logic lab=VSS}
-T {TB3: along the B switches} 1320 990 0 0 0.15 0.15 {}
-C {capa.sym} 1680 1000 0 0 {name=Cw_t0 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1680 970 0 1 {name=l408 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 1680 1030 0 1 {name=l409 sig_type=std_logic lab=VSS}
-T {T0: pin to the A switch} 1740 990 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1000 0 0 {name=Cw_t1 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2100 970 0 1 {name=l410 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 2100 1030 0 1 {name=l411 sig_type=std_logic lab=VSS}
-T {T1: pin to the A switch} 2160 990 0 0 0.15 0.15 {}
-C {capa.sym} 2520 1000 0 0 {name=Cw_t2 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2520 970 0 1 {name=l412 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 2520 1030 0 1 {name=l413 sig_type=std_logic lab=VSS}
-T {T2: pin to the A switch} 2580 990 0 0 0.15 0.15 {}
-C {capa.sym} 2940 1000 0 0 {name=Cw_t3 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2940 970 0 1 {name=l414 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 2940 1030 0 1 {name=l415 sig_type=std_logic lab=VSS}
-T {T3: pin to the A switch} 3000 990 0 0 0.15 0.15 {}
-C {capa.sym} 0 1160 0 0 {name=Cw_ub0 m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 1130 0 1 {name=l416 sig_type=std_logic lab=UB0}
-C {lab_pin.sym} 0 1190 0 1 {name=l417 sig_type=std_logic lab=VSS}
-T {UB0: one unit to its switches} 60 1150 0 0 0.15 0.15 {}
-C {capa.sym} 420 1160 0 0 {name=Cw_ub1 m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 1130 0 1 {name=l418 sig_type=std_logic lab=UB1}
-C {lab_pin.sym} 420 1190 0 1 {name=l419 sig_type=std_logic lab=VSS}
-T {UB1: two units to their switches} 480 1150 0 0 0.15 0.15 {}
-C {capa.sym} 840 1160 0 0 {name=Cw_ub2 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 1130 0 1 {name=l420 sig_type=std_logic lab=UB2}
-C {lab_pin.sym} 840 1190 0 1 {name=l421 sig_type=std_logic lab=VSS}
-T {UB2: four units to their switches} 900 1150 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1160 0 0 {name=Cw_ub3 m=1 value=6f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 1130 0 1 {name=l422 sig_type=std_logic lab=UB3}
-C {lab_pin.sym} 1260 1190 0 1 {name=l423 sig_type=std_logic lab=VSS}
-T {UB3: eight units to their switches} 1320 1150 0 0 0.15 0.15 {}

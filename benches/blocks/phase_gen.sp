@@ -1,9 +1,9 @@
-* Phase generator over one input cycle, tt
+* Phase generator over one input cycle
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/phase_gen.spice
 .include ../../build/netlist/combiner.spice
-.temp 27
-.param vrec=1.3 vtop='vrec+0.05' vamp=3.06 fin=120 dead=0.05
+.param vdd=1.3
+.param vrec={vdd} vtop='vrec+0.05' vamp=3.06 fin=120 dead=0.05
 
 * supply: VREC on its Crec, ammeter into the VDD pin
 vsup sup 0 'vrec'
@@ -34,7 +34,7 @@ save v(vip) v(vin) v(p1b) v(p2b) i(viq) v(vref)
 tran 0.1u 16.67m 0 0.1u
 let vr = v(vref)[0]
 let half = vr/2
-echo "phase_gen: tt 27 C, VDD = $&vr V, second input cycle"
+echo "phase_gen: VDD = $&vr V, second input cycle"
 
 * levels
 meas tran p1b_lo min v(p1b) from=10m to=12m

@@ -1,9 +1,10 @@
-* Power path on-resistance, tt
+* Power path on-resistance
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/power_pmos.spice
 .include ../../build/netlist/combiner.spice
-.temp 27
-.param vrec=1.3 ipk=300u
+.param vdd=1.3
+.param vrec={vdd} ipk=300u
+.csparam vrec_c={vrec}
 
 * transducer as a current source with its 1 MOhm, ammeter into VIP
 itr 0 src pwl(0 0 20u 0 70u 'ipk')
@@ -40,7 +41,8 @@ rvdc2i vdc2i 0 1meg
 set num_threads=1
 save v(vip) v(vin) v(vdc1) v(vrec) v(xcomb.mid1) i(vmeas) v(p1b) i(vidle) i(vrec2) v(vdc1i)
 tran 0.1u 200u uic
-echo "power_path: tt 27 C, VREC = 1.3 V, 300 uA"
+let vr = vrec_c
+echo "power_path: VREC = $&vr V, 300 uA"
 
 * on-resistance at full current
 meas tran imp avg i(vmeas) from=150u to=160u

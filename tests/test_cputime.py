@@ -1,0 +1,37 @@
+"""CPU table from run logs with known times."""
+
+import pytest
+
+from renflux import cputime
+
+
+def write_log(folder, bench, point, name, text):
+    path = folder / "spec" / bench / point / name
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_times_by_bench(tmp_path, capsys):
+    print("two efficiency runs and one trim run")
+    write_log(tmp_path, "efficiency", "tt_rrec_12k", "run.log",
+              "Doing analysis\nTotal analysis time (seconds) = 3.5\nmore\nTotal analysis time (seconds) = 16.25\n")
+    write_log(tmp_path, "efficiency", "fast_rrec_9k", "run.log", "Total analysis time (seconds) = 20.75\n")
+    write_log(tmp_path, "trim", "tt_seed_1", "command.log",
+              "trim: comparator 1 code  8 trips\ntrim: ngspice used 11.0 s of CPU\n")
+    times = cputime.bench_times(tmp_path)
+    assert times == {"efficiency": [20.75, 16.25], "trim": [11.0]} or \
+        times == {"efficiency": [16.25, 20.75], "trim": [11.0]}
+    assert cputime.main([str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.strip().split("\n")
+    efficiency = [line for line in lines if line.startswith("efficiency")][0].split()
+    assert efficiency[1:] == ["2", "18.5", "20.8", "37.0"]
+    assert lines[-1].split() == ["all", "3", "48.0"]
+
+
+def test_missing_or_garbled_time_fails(tmp_path, capsys):
+    print("a run without its time fails, and so does a folder without runs")
+    assert cputime.main([str(tmp_path)]) != 0
+    write_log(tmp_path, "startup", "tt_rrec_12k", "run.log", "Total analysis time (seconds) = \n")
+    with pytest.raises(cputime.TimeError):
+        cputime.bench_times(tmp_path)
+    assert cputime.main([str(tmp_path / "absent")]) != 0
