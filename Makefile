@@ -59,7 +59,7 @@ crossings: netlist
 
 # Trim 100 mismatch samples at typical and 1.3 V
 mismatch: netlist
-	signoff sim $(CONFIG) trim --corner tt --samples 100 --out build/mismatch | tee build/mismatch.log
+	signoff sim $(CONFIG) trim --corner tt --at vdd=1.3 --samples 100 --out build/mismatch | tee build/mismatch.log
 
 clean:
 	rm -rf build

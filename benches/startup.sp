@@ -62,12 +62,14 @@ save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 * half cycle; 1e-10 S adds at most a few nA of leakage in all.
 option gmin=1e-10
 
-* Integrate with Gear and tight steps at the comparator's decisions, as in
-* the efficiency testbench.
+* Integrate with Gear at the efficiency testbench's tolerances. Its own
+* time-step control shortens the steps at each comparator decision, so the
+* step is capped at only 20 us to keep 60 cycles of the extracted core near
+* 15 minutes.
 option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
 
 * Run 60 cycles and the 30 degrees at which measured cycles start.
-tran 1u 500.7m 0 10u uic
+tran 1u 500.7m 0 20u uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)

@@ -143,8 +143,9 @@ again a few tens of microseconds after each turn-off. With trapezoidal steps
 of 10 us the gate rang at the turn-off edge, and with Gear at the default
 reltol the solver sometimes settled the re-arm latch in its other state, or
 at its midpoint, within one step. A run with a 0.5 us step showed neither.
-The efficiency and start-up testbenches now use Gear with reltol = 1e-4 and
-trtol = 2, which gave one clean pulse in 11 cases that had failed, and the
+The efficiency and start-up testbenches now use Gear with reltol = 1e-4,
+vntol = 0.1 uV, abstol = 0.01 pA and trtol = 2, which gave one clean pulse in
+every case that had failed, and the
 pull-up chain of the output was reordered so that MP12, gated by DIS, sits
 next to OUT. A disarm latch held by charge and a keeper was tried on the way
 and dropped, because leakage drifted its held state at ff and the solver
@@ -190,8 +191,17 @@ Design threshold after extraction
 
 The extracted comparator trips 0.33 mV higher at mid code than the
 schematic, because the matched devices are drawn as split units. The design
-threshold is now read on the extracted core (-0.5843 mV). The block mode of
+threshold is now read on the extracted core (-0.5864 mV). The block mode of
 the trim routine first read it 31 uV away from the whole-circuit mode,
 because it lacked the rectifier's own wiring to the switch. Its testbench now
 reads the drain at the pin, one ohm of wire ahead of the switch, and feeds
-the supply through the two-ohm strap, and the two agree within 7 uV.
+the supply through the two-ohm strap.
+
+Extra gate edges in trim reads
+------------------------------
+
+In the 100-sample trim run, two samples failed a read with four falling gate
+edges within 2 us of turn-off. The trim routine integrated with trapezoidal
+steps, which rang at the turn-off edge as in the whole-circuit testbenches.
+It now uses Gear, both samples read cleanly, and the block and whole-circuit
+modes then read the same design threshold within 1 uV.

@@ -16,10 +16,10 @@ from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_num
 # Trip point at mid code, tt, 27 C and 1.3 V, without mismatch. The design
 # skew places it below zero, so that a part trimmed to the late edge of the
 # band still turns off before the reverse current grows. Both comparators read
-# -0.5843 mV at mid code in this routine's run
+# -0.5864 mV at mid code in this routine's run
 # `signoff sim signoff/renflux.toml trim --corner tt --samples 0`, with the
-# extracted active_switch, and the block mode reads the same within 10 uV.
-DESIGN_THRESHOLD_V = -0.5843e-3
+# extracted active_switch, and the block mode reads the same within 1 uV.
+DESIGN_THRESHOLD_V = -0.5864e-3
 
 MID_CODE = 8
 TOP_CODE = 15
@@ -286,7 +286,11 @@ class Ngspice:
             self.log.close()
             raise SimulationError(f"ngspice did not start: {error}") from error
         try:
-            self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+            # Integrate with Gear at the whole-circuit testbenches' tolerances,
+            # because trapezoidal steps, and Gear at the default tolerances,
+            # showed extra gate edges within a microsecond of turn-off.
+            self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                       "option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14"])
         except SimulationError:
             self.close()
             raise
