@@ -43,22 +43,22 @@ signoff: netlist layout
 test: unit signoff
 
 # Run the whole rectifier at typical into 12 kOhm and print PCE and VCE
-typical: netlist
+typical: netlist layout
 	signoff sim $(CONFIG) efficiency --corner tt --at rrec=12k
 
-trim-typical: netlist
+trim-typical: netlist layout
 	signoff sim $(CONFIG) trim --corner tt
 
 # Repeat the recorded runs that stay outside CI
-records: netlist
+records: netlist layout
 	scripts/records.sh
 
 # Run each block's testbenches at the crossings of the specification's ranges
-crossings: netlist
+crossings: netlist layout
 	scripts/crossings.sh
 
 # Trim 100 mismatch samples at typical and 1.3 V
-mismatch: netlist
+mismatch: netlist layout
 	signoff sim $(CONFIG) trim --corner tt --at vdd=1.3 --samples 100 --out build/mismatch | tee build/mismatch.log
 
 clean:

@@ -34,8 +34,8 @@ The first efficiency run (five input cycles with reltol = 1e-4, Gear
 integration and a 2 us maximum step) took 170 s of CPU, so 60 start-up
 cycles would have taken over 30 minutes a run. With the default reltol,
 trapezoidal integration and a 10 us maximum step, the same run takes 25 s
-and its PCE, VCE and reverse charge move by less than 0.04 points. The
-whole-circuit testbenches use these settings.
+and its PCE, VCE and reverse charge move by less than 0.04 points. The whole-circuit
+testbenches used these settings until the false gate pulses described below.
 
 Cold start stalls the transient
 -------------------------------

@@ -6,7 +6,8 @@ who read only the specification and the plan and worked concrete cases
 through it by hand. A second reading of the plan and the specification added
 cases S1 and S2. The table keeps each finding with its failing case, its
 severity, the fix, and the test or run that covers it. The status column
-gives the state after the sign-off run of commit 878c03a, on the schematic.
+of this first table gives the state after the sign-off run of commit
+878c03a, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +23,13 @@ gives the state after the sign-off run of commit 878c03a, on the schematic.
      - A comparator trimmed 2 to 3 mV early opens its switch while forward current still flows. The drain drifts down as the rest of the current charges Cp, crosses the trip point again, and a plain comparator closes the switch 10 to 25 times.
      - serious
      - Re-arm latch in each comparator. A falling GATE edge more than about 100 us after turn-on disarms it, and the drain rising above about 0.45 V re-arms it.
-     - function_corners_self_supplied at every corner and load; recorded run at codes 6 to 10
+     - function_corners at every corner and load; recorded run at codes 6 to 10
      - Met. One gate pulse per switch and cycle at every corner and load, and at every code from 6 to 10.
    * - R2
      - At fast and 15 kOhm, with Ron at a 50 Ohm floor, a +3 mV residual and a 10 us turn-off delay, the reverse charge reaches 2.0 to 2.2%.
      - serious
      - Switch Ron at least 65 Ohm at fast and 15 kOhm (74 Ohm at tt, 67 Ohm at ff and 70 C) and a turn-off delay under 5 us (-0.4 us at tt on the trim ramp).
-     - reverse_charge_self_supplied at every corner and load; recorded run at code 11 and 15 kOhm
+     - reverse_charge at every corner and load; recorded run at code 11 and 15 kOhm
      - Met. Worst 0.062% over corners and loads, and 1.49% at tt and 15 kOhm with the trip point 3 mV late.
    * - R3
      - The trimmed-offset budget summed to 2.9 to 4.5 mV against 3 mV (PTAT step drift, bias drift, supply shift of the first stage, quantisation).
@@ -46,7 +47,7 @@ gives the state after the sign-off run of commit 878c03a, on the schematic.
      - Stopping a cold start at 90% of a precharged run leaves the output below the function row, and an unsettled reference lets a rectifier stuck in passive operation pass.
      - serious
      - Every start-up run covers 60 cycles from 0 V. The final value is the last whole cycle, and the count reads 999 when the output changed by more than 0.5% over the last five cycles or either gate did not pulse exactly once in each of them.
-     - function_typical and startup_self_supplied at every corner and load; unit tests of the measurement
+     - function_typical and startup at every corner and load; unit tests of the measurement
      - Met. 18 to 24 cycles, gates active in the last five cycles at every corner and load.
    * - R6
      - A single-ended DAC reaches -14.6 and +9.2 mV with steps from 1.2 to 2.2 mV, and its short side has under one LSB to spare against 3 sigma.
@@ -58,8 +59,8 @@ gives the state after the sign-off run of commit 878c03a, on the schematic.
      - A switch that never closes, or one that chatters, passed every row at 9 and 15 kOhm.
      - moderate
      - The one-edge row holds at every load.
-     - function_corners_self_supplied at 9, 12 and 15 kOhm
-     - Met. The locked row function_corners waits for a reason on its vdd (signoff/pending).
+     - function_corners at 9, 12 and 15 kOhm
+     - Met. The locked row function_corners now runs as written (R15).
    * - R8
      - The CPU table was mis-added and had no 2-core figure.
      - moderate
@@ -70,7 +71,7 @@ gives the state after the sign-off run of commit 878c03a, on the schematic.
      - At the slow corner and 9 kOhm a rectifier whose comparators never wake settles near 0.87 V through the body diodes, and the start-up row would take that as its final value and pass.
      - serious
      - The start-up count reads 999 unless both gates pulse exactly once in each of the last five cycles (the R5 fix above).
-     - startup_self_supplied at slow and 9 kOhm; unit test of a passive start-up
+     - startup at slow and 9 kOhm; unit test of a passive start-up
      - Fixed. At slow and 9 kOhm the output reaches 1.092 V in 20 cycles with both switches active.
    * - S2
      - A dropout right after turn-on (the drain jumps up as the switch closes) clears the re-arm latch, the body diode carries the rest of the half cycle, and the one-edge count still passes.
@@ -79,13 +80,79 @@ gives the state after the sign-off run of commit 878c03a, on the schematic.
      - gate_coverage at every corner and load; the latch block testbench (a dropout 21 us after turn-on closes the switch again)
      - Fixed. At least 99.99% of the forward charge flows with the gate on.
 
+Second review: the circuit as built
+-----------------------------------
+
+The circuit that landed was reviewed again before the corners were closed
+and the core was drawn, by reading every netlist, testbench and script and by
+whole-circuit runs with trim codes forced on the pins. The status column gives
+the state after the CI run of commit 2cdbae9, on the extracted active_switch
+with the other cells on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R9
+     - A part trimmed three codes late (code 11, about +3 mV) reached 2.0015% reverse charge at ff, 70 C and 15 kOhm.
+     - serious
+     - Three more skew units into the B branch place the design threshold below zero (-0.5864 mV on the extracted core).
+     - own row reverse_charge_late_code at every corner; crossing run at ff, 0 C, 15 kOhm
+     - Met. 0.82% at tt, 0.62% at slow and 1.16% at fast.
+   * - R10
+     - A part trimmed three codes early (code 5) at ff and 15 kOhm re-armed while the slow comparator still read on, and the gate pulsed twice.
+     - serious
+     - The timer reset passes MPRY, driven by YC (the comparator's own decision), so the latch re-arms only while the comparator reads off. The re-arm switches are regular-Vt, because lvt leakage lifted TM through the long drain dip of an early turn-off.
+     - own rows function_early_code and gate_coverage_early_code at 9 and 15 kOhm, every corner
+     - Met. One gate pulse everywhere, at least 99.95% of the forward charge with the gate on.
+   * - R11
+     - The trim routine instantiated the whole top level, so it could not run on the drawn block alone.
+     - serious
+     - A block mode (`renflux.trim --block`) around one active_switch, with the rectifier's own wiring to it (drain read at the pin ahead of 1 Ohm of wire, supply through the 2 Ohm strap).
+     - offset_trimmed in signoff/active_switch.toml; unit test that the block deck names no cell but active_switch; `signoff sim ... trim --samples 0` in both modes
+     - Met. Both modes read the design threshold within 1 uV; block trimmed offsets -0.61 to +0.78 mV.
+   * - R12
+     - By hand, ff and 0 C with a +3 mV residual at 15 kOhm gave about 2.4% reverse charge; the run gave 1.90%.
+     - moderate
+     - No change beyond R9's.
+     - crossing run at ff, 0 C, 15 kOhm, code 11
+     - Met, see the crossings below.
+   * - R13
+     - The bias start-up testbench probed inner devices, used one 1 ms ramp and had no locked row behind it.
+     - serious
+     - benches/bias_startup.sp reads the block's own supply current with the drain held at VDD, after 10 us and 10 ms ramps, and prints 0 where the settled draw shows a dead reference. The start-up kick (MNS1) is an lvt device and the leakage pull-up MPS is 1 um wide, because the reference took 0.5 ms to start at ss, 0 C and 0.9 V.
+     - locked row bias_startup at every corner and supply; planted fault startup_leg_left_open
+     - Met. At least 99.85%; with the fault, 10 of 18 values read 0 and the row fails, so it is caught.
+   * - R14
+     - No cell carried estimated wire loads on its inner nets.
+     - serious
+     - Wire capacitances on the inner nets of power_pmos, combiner and phase_gen. The comparator and trim DAC carried them until the extraction replaced them.
+     - every whole-circuit row; block testbenches at the crossings
+     - Met.
+   * - R15
+     - The locked whole-circuit rows lacked the reason for a self-supplied IP and were refused.
+     - serious (lock)
+     - The lock now carries the reason; the own stand-in rows and their pending rows are gone.
+     - signoff run of the locked rows
+     - Met. Every locked row runs as written.
+
 Recorded runs
 -------------
 
 These runs stay outside CI because they repeat whole-circuit transients at
 several codes. `make records` repeats them and writes build/records/.
 
-Runs of commit 878c03a, on the schematic, at tt, each a 5-cycle efficiency
+Code runs
+~~~~~~~~~
+
+Runs of commit 878c03a, on the schematic, before the design threshold was
+moved below zero, at tt, each a 5-cycle efficiency
 testbench with both comparators at the same code (`make records`). One code
 step moves the trip point by about 0.99 mV, so codes 6 and 10 move it about
 2 mV early and late.
@@ -141,3 +208,87 @@ The run at code 11 and 15 kOhm is the R2 case at typical (trip point about
 was not run with a late code. The crossings of the specification's ranges
 (slow and cold, fast and hot at low supply) have not been run for each block
 yet.
+
+Crossings
+~~~~~~~~~
+
+`make crossings` runs each block's testbench at the crossings of the
+specification's ranges, with the corners in records/crossings.toml. The runs
+below are of commit 2cdbae9 with the make file of the next commit, with the
+extracted active_switch. Every run gave figures and none failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - power path Ron, VIP to VREC
+     - phase gap, 1 to 2 and 2 to 1
+     - bias start-up, worst
+     - trimmed offset, no mismatch
+     - rectifier at 12 kOhm, codes 8 / 11 / 5
+   * - ss, 70 C, 0.9 V
+     - 153 Ohm
+     - 4.13 / 4.13 us
+     - 99.85%
+     - +0.12 mV
+     - PCE 96.91%, reverse 0.44% at code 11, one pulse at every code
+   * - ff, 0 C, 1.6 V
+     - 30 Ohm
+     - 0.41 / 0.42 us
+     - 99.88%
+     - +0.03 mV
+     - PCE 97.44%, reverse 0.67% at code 11, one pulse at every code
+   * - ff, 70 C, 0.9 V
+     - 97 Ohm
+     - 2.10 / 2.11 us
+     - 99.90%
+     - -0.01 mV
+     - PCE 97.23%, reverse 0.78% at code 11, one pulse at every code
+   * - ss, 0 C, 0.9 V, resistors and capacitors low
+     - 308 Ohm
+     - 4.15 / 4.16 us
+     - 99.84%
+     - -0.14 mV
+     - PCE 97.05%, reverse 0.39% at code 11, one pulse at every code
+   * - ff, 70 C, 1.6 V, resistors and capacitors high
+     - 30 Ohm
+     - 0.63 / 0.68 us
+     - 99.91%
+     - +0.18 mV
+     - PCE 97.23%, reverse 0.78% at code 11, one pulse at every code
+
+The late code at ff, 0 C and 15 kOhm (the R12 case) gives 1.02% reverse charge
+against the 2% limit, with one gate pulse a cycle. The phase generator's
+non-overlap falls to 0.41 us at ff and 0 C, below the plan's 0.5 us budget.
+The phases still never overlap, and the rectifier at that crossing shows one
+clean pulse and 97.44% PCE, so the budget miss is recorded here and the block
+is left as it is. An earlier run of the crossings, before the whole-circuit
+testbenches integrated at tight tolerances, showed a second gate pulse at
+ss, 70 C and code 5; it was the solver artifact described in the design
+notes, and it is gone in this run.
+
+Mismatch
+~~~~~~~~
+
+`make mismatch` trims 100 mismatch samples of the whole rectifier at tt,
+27 C and 1.3 V, with the extracted active_switch (run of commit 2cdbae9).
+All 100 samples trimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 100 samples, both comparators
+   * - untrimmed offset
+     - -3.93 to +2.88 mV, sigma 1.26 mV
+   * - trimmed offset
+     - -0.66 to +0.52 mV, sigma 0.31 mV (limit 3 mV)
+   * - chosen code
+     - 5 to 12 (comparator 1 from 5 to 11)
+   * - trim reach used, mean and 3 sigma
+     - -0.55 to +0.49 (comparator 1), -0.55 to +0.45 (comparator 2)
+
+A first run of the same target failed 4 of 100 samples with extra gate edges
+within a microsecond of turn-off, while the trim routine still integrated
+with trapezoidal steps; see the design notes.
+

@@ -30,7 +30,10 @@ VIN. The negative half cycle uses MP2, VDC2 and MN2. A comparator closes its
 switch while the drain is below its trip point and opens it when the drain
 rises through it. A re-arm latch lets each switch close once per half cycle,
 and it ignores a falling gate edge in the first 100 us after turn-on so that a
-dropout at turn-on can close the switch again. The phase generator turns on
+dropout at turn-on can close the switch again. The latch re-arms only while
+the drain is high and the comparator itself reads off. The trip point sits
+0.59 mV below zero by design, so that a part trimmed to the late edge of its
+band still opens before the reverse current grows. The phase generator turns on
 phase 1 while VIN is low and phase 2 while VIP is low, with about 1 us of
 non-overlap. Before the control wakes, Crec charges through the pfets and the
 nfet body diodes.
@@ -45,76 +48,110 @@ nfet body diodes.
 
 ## Results
 
-All figures below come from the sign-off run of commit 878c03a
-(`signoff run signoff/renflux.toml`, verdict SIGNOFF OPEN) and are measured on
-the schematic: every cell is simulated as transistors from its xschem netlist
-with estimated wire loads, and no layout is extracted yet. Corners are tt
-(27 C), slow (ss, 0 C) and fast (ff, 70 C). The whole circuit takes its supply
-from the load, so its corners are the loads of 9, 12 and 15 kOhm.
+The figures below come from one run of `.ci/run` in a fresh clone of commit
+2cdbae9 (`make test`, which runs `signoff run` whole on
+signoff/renflux.toml and signoff/active_switch.toml). The rectifier's
+verdict is SIGNOFF OPEN, because the loss model and its row are not built
+yet, and the active switch's verdict is SIGNOFF PASS. In every whole-circuit
+row, active_switch is simulated from its extracted layout (capacitance only)
+and power_pmos, combiner and phase_gen from their xschem netlists with
+estimated wire loads. Corners are tt (27 C), slow (ss, 0 C) and fast (ff,
+70 C). The whole circuit takes its supply from the load, so its supply
+corners are the loads of 9, 12 and 15 kOhm. Block testbenches are forced at
+0.9, 1.3 and 1.6 V.
 
-| figure | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| PCE into 12 kOhm | at least 72% | 96.93% | 96.73% | 96.98% | schematic |
-| VCE into 12 kOhm | at least 93% (stretch 97%) | 96.95% | 96.71% | 97.12% | schematic |
-| reverse charge, worst switch and cycle, 9 to 15 kOhm | at most 2% | 0.032% | 0.022% | 0.062% | schematic |
-| gate pulses per switch and cycle, 9 to 15 kOhm | exactly 1 | 1 | 1 | 1 | schematic |
-| forward charge carried with the gate on, worst, 9 to 15 kOhm | at least 95% (own row) | 99.994% | 99.994% | 99.992% | schematic |
-| cycles to 90% from an empty Crec, 9 / 12 / 15 kOhm | at most 60 | 18 / 21 / 23 | 20 / 22 / 24 | 18 / 20 / 23 | schematic |
-| output after a cold start, 12 kOhm | at least 1.2 V at tt | 1.297 V | 1.298 V | 1.296 V | schematic |
-| quiescent draw at 1.3 V | at most 8 uA at tt | 0.68 uA | | | schematic |
-| trimmed offset, 10 samples, 0.9 / 1.3 / 1.6 V, both comparators | within 3 mV | -1.02 to +0.69 mV over all corners | | | schematic |
-| untrimmed offset, 10 samples, both comparators | reported | -2.34 to +1.34 mV | | | schematic |
-| trim reach used, mean and 3 sigma, comparator 1 / 2 | within 1 | -0.58 to +0.31 / -0.44 to +0.42 | | | schematic |
-| model PCE less transistor PCE | within 3 points | not built yet | | | model |
+| figure | limit | tt | slow | fast | margin | source |
+|---|---|---|---|---|---|---|
+| PCE into 12 kOhm | at least 72% | 97.23% | 97.05% | 97.23% | 25.1 points | extracted core |
+| VCE into 12 kOhm | at least 93% | 97.22% | 96.99% | 97.37% | 3.99 points | extracted core |
+| reverse charge, worst switch and cycle, 9 to 15 kOhm | at most 2% | 1.2e-5% | 1.8e-5% | 8e-7% | 1.99 points | extracted core |
+| gate pulses per switch and cycle, 9 to 15 kOhm | exactly 1 | 1 | 1 | 1 | none lost | extracted core |
+| forward charge carried with the gate on, 9 to 15 kOhm (own row) | at least 95% | 99.996% | 99.997% | 99.991% | 4.99 points | extracted core |
+| cycles to 90% from an empty Crec, 9 / 12 / 15 kOhm | at most 60 | 19 / 22 / 24 | 20 / 22 / 24 | 18 / 21 / 23 | 36 cycles | extracted core |
+| output after a cold start, 12 kOhm | at least 1.2 V at tt | 1.297 V | | | 97 mV | extracted core |
+| bias current 1 ms after 90% of vdd over settled, 10 us and 10 ms ramps, 0.9 to 1.6 V | at least 90% | 99.87% | 99.85% | 99.90% | 9.85 points | extracted core |
+| quiescent draw at 1.3 V | at most 8 uA at tt | 0.60 uA | | | 7.4 uA | extracted core |
+| trimmed offset, 10 samples, 0.9 / 1.3 / 1.6 V, both comparators | within 3 mV | -0.75 to +0.69 mV | -0.86 to +0.57 mV | -0.61 to +1.10 mV | 1.90 mV | extracted core |
+| trimmed offset, block alone, 10 samples, 0.9 / 1.3 / 1.6 V | within 3 mV | -0.48 to +0.71 mV | -0.41 to +0.68 mV | -0.61 to +0.78 mV | 2.22 mV | extracted block |
+| untrimmed offset, 10 samples, both comparators | reported | -3.64 to +2.32 mV | | | | extracted core |
+| trim reach used, mean and 3 sigma, comparator 1 / 2 | within 1 | -0.55 to +0.45 / -0.72 to +0.65 | | | 0.28 | extracted core |
+| reverse charge, both codes three steps late (11), 15 kOhm (own row) | at most 2% | 0.82% | 0.62% | 1.16% | 0.84 points | extracted core |
+| gate pulses, both codes three steps early (5), 9 and 15 kOhm (own row) | exactly 1 | 1 | 1 | 1 | none lost | extracted core |
+| forward charge with the gate on, codes three steps early, 9 and 15 kOhm (own row) | at least 95% | 99.96% | 99.97% | 99.95% | 4.95 points | extracted core |
+| PCE into 12 kOhm, stretch | at least 80% at tt | 97.23% | | | 17.2 points | extracted core |
+| VCE into 12 kOhm, stretch | at least 97% at tt | 97.22% | | | 0.22 points | extracted core |
+| model PCE less transistor PCE | within 3 points | not built yet | | | | model |
 
-The start-up testbench also reports the last cycle of each cold start: at tt
-and 12 kOhm its PCE is 97.04%, its VCE 97.31% and its reverse charge 0.015%.
-The design threshold of the trim is +0.505 mV (mid code, no mismatch, tt,
-27 C, 1.3 V).
+The last cycle of the cold start at tt and 12 kOhm has a PCE of 97.31%, a VCE
+of 97.57% and a reverse charge of 1.4e-5%. The design threshold of the trim
+is -0.5864 mV (mid code, no mismatch, tt, 27 C, 1.3 V, extracted core); the
+block mode of the trim routine reads the same within 1 uV. The sign-off of
+active_switch also passed zero DRC errors in KLayout's and Magic's rules, an
+LVS match and the capacitance-only extraction. All three planted faults were
+caught: the start-up pull-down with its gate on VDD (quiescent), the start-up
+pull-down left off PB (bias_startup) and the over-tall Kelvin jumper (LVS).
 
-Five locked rows (pce, vce, reverse_charge, function_corners and startup)
-cannot be judged by signoff as they are written, because they give no reason
-for a testbench without a vdd supply. Own rows with the same figures and
-limits and that reason stand in for them, and the locked rows are listed in
-signoff/pending with reasons that start with "tool:". The PCE row asks for the
-extracted core, and active_switch is not drawn yet, so the PCE above is the
-schematic's. The VCE stretch row is missed at tt by 0.05 points.
+### Active switch layout
+
+![active_switch layout](doc/active_switch_layout.png)
+
+active_switch is 9802 um2 (154 x 64 um, figure active_switch.area_um2 of the
+same run), drawn by layout/active_switch.tcl from three pieces: the switch
+with the output stage and re-arm latch (left, with the timer capacitor), the
+comparator's reference and input stage (middle, with the ABBA input row at
+the bottom and the interdigitated pfets above) and the trim DAC's unit array
+(right). The picture is written by `make layout-png`.
 
 ### CPU time
 
-Times of the same sign-off run on 8 cores, from each run's start to the end of
-its measurement (532 s wall and 55 CPU minutes in all).
+CPU seconds of each run in the same CI run, from ngspice's own analysis time
+(the trim routine counts its ngspice process), on 8 cores, with 401 CPU
+minutes and 52 minutes of wall time for the whole of `.ci/run`.
 
-| testbench | runs | time of one run |
-|---|---|---|
-| efficiency | 12 | 16 s, at most 19 s |
-| startup | 10 | 213 s, at most 251 s |
-| trim | 100 | 11 s, at most 14 s |
-| quiescent | 1 | 6 s |
+| configuration | testbench | runs | mean | max |
+|---|---|---|---|---|
+| renflux | efficiency | 18 | 114 s | 146 s |
+| renflux | startup | 9 | 1576 s | 2027 s |
+| renflux | trim | 100 | 68 s | 101 s |
+| renflux | bias_startup | 18 | 16 s | 23 s |
+| renflux | quiescent | 2 | 22 s | 25 s |
+| active_switch | trim (block mode) | 90 | 7 s | 11 s |
+
+The start-up runs dominate: 60 cycles of the extracted core at the tight
+tolerances take about 26 minutes each. CI aims at 30 minutes and takes 52.
+
+### Open items
+
+signoff/pending lists what is not built yet: the loss model with its
+model_pce row, its sweeps and the comparator noise estimate, the datasheet
+with the written trim procedure, and the planted fault that must move a
+figure of the model. Every other row of both configurations is met.
 
 ## Running it
 
 Renflux needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xschem,
-Python 3 with the packages in requirements.txt, and `signoff`, the project's
-sign-off tool. The last line of a `signoff run` is its verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in signoff/pending.
+Magic, netgen, KLayout, Python 3 with the packages in requirements.txt, and
+`signoff`, the project's sign-off tool. The last line of a `signoff run` is
+its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in signoff/pending.
 
-On a fresh machine, this runs the whole rectifier at typical into 12 kOhm and
-prints PCE and VCE (about 30 s):
+On a fresh machine, this draws the active switch and runs the whole rectifier
+at typical into 12 kOhm, printing PCE and VCE (a few minutes):
 
 ```
 make typical
 ```
 
-This runs the tests and the whole sign-off (the command that CI runs):
+This runs the tests and the whole sign-off of both configurations (the
+command that CI runs):
 
 ```
 make test
 ```
 
-`make unit` runs only the measurement and trim unit tests. `make records`
-repeats the runs that stay outside CI (see doc/design_review.rst).
+`make unit` runs only the unit tests, `make layout` draws active_switch into
+build/layout/, and `make records`, `make crossings` and `make mismatch` repeat
+the runs that stay outside CI (see doc/design_review.rst).
 
 ## Layout of the repository
 
@@ -122,8 +159,10 @@ repeats the runs that stay outside CI (see doc/design_review.rst).
 |---|---|
 | xschem/ | leaf cells (power_pmos, combiner, active_switch with comparator and trim_dac, phase_gen) |
 | spice/ | the SPICE top level with estimated wire loads |
-| benches/ | whole-circuit testbenches, and block testbenches in benches/blocks/ |
-| renflux/ | waveform measurements and the trim routine |
-| signoff/ | sign-off configuration, the locked limits and the open items |
+| layout/ | the Magic script of active_switch and its three pieces |
+| benches/ | whole-circuit testbenches, bias_startup, and block testbenches in benches/blocks/ |
+| renflux/ | waveform measurements, the trim routine and the CPU table |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| records/ | the configuration of the crossings runs |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout picture |
