@@ -64,8 +64,8 @@ option gmin=1e-10
 
 * Integrate with Gear at the efficiency testbench's tolerances. Its own
 * time-step control shortens the steps at each comparator decision, so the
-* step is capped at only 20 us to keep 60 cycles of the extracted core near
-* 15 minutes.
+* step is capped at only 20 us. Even so, 60 cycles of the extracted core
+* take about 25 minutes.
 option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
 
 * Run 60 cycles and the 30 degrees at which measured cycles start.

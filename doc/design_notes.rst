@@ -34,8 +34,9 @@ The first efficiency run (five input cycles with reltol = 1e-4, Gear
 integration and a 2 us maximum step) took 170 s of CPU, so 60 start-up
 cycles would have taken over 30 minutes a run. With the default reltol,
 trapezoidal integration and a 10 us maximum step, the same run takes 25 s
-and its PCE, VCE and reverse charge move by less than 0.04 points. The whole-circuit
-testbenches used these settings until the false gate pulses described below.
+and its PCE, VCE and reverse charge move by less than 0.04 points. The
+whole-circuit testbenches used these settings until the false gate pulses
+described below.
 
 Cold start stalls the transient
 -------------------------------
@@ -190,7 +191,8 @@ Design threshold after extraction
 ---------------------------------
 
 The extracted comparator trips 0.33 mV higher at mid code than the
-schematic, because the matched devices are drawn as split units. The design
+schematic, most likely because the matched devices are drawn as split units
+and carry the extracted junction areas (not separated by a run). The design
 threshold is now read on the extracted core (-0.5864 mV). The block mode of
 the trim routine first read it 31 uV away from the whole-circuit mode,
 because it lacked the rectifier's own wiring to the switch. Its testbench now
@@ -200,8 +202,11 @@ the supply through the two-ohm strap.
 Extra gate edges in trim reads
 ------------------------------
 
-In the 100-sample trim run, two samples failed a read with four falling gate
-edges within 2 us of turn-off. The trim routine integrated with trapezoidal
-steps, which rang at the turn-off edge as in the whole-circuit testbenches.
-It now uses Gear, both samples read cleanly, and the block and whole-circuit
-modes then read the same design threshold within 1 uV.
+In the first 100-sample trim run, two samples failed a read with four
+falling gate edges within 2 us of turn-off, while the trim routine still
+integrated with trapezoidal steps. With Gear at the default tolerances those
+two read cleanly, but a second 100-sample run failed four others the same
+way. The routine now uses the whole-circuit testbenches' tolerances (Gear,
+reltol = 1e-4, vntol = 0.1 uV, abstol = 0.01 pA, trtol = 2), all 100 samples
+trim, and the block and whole-circuit modes read the same design threshold
+within 1 uV. Each trim run costs about twice its former CPU time.
