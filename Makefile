@@ -8,7 +8,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png unit signoff test typical trim-typical records crossings mismatch clean
+.PHONY: all netlist layout layout-png unit signoff test typical trim-typical records crossings mismatch noise minimum sweeps clean
 all: netlist
 
 # Netlist xschem cells (hierarchical cells carry their children)
@@ -60,6 +60,19 @@ crossings: netlist layout
 # Trim 100 mismatch samples at typical and 1.3 V
 mismatch: netlist layout
 	signoff sim $(CONFIG) trim --corner tt --at vdd=1.3 --samples 100 --out build/mismatch | tee build/mismatch.log
+
+# Estimate the comparator's input-referred noise from .noise on its schematic
+noise: netlist
+	signoff sim $(CONFIG) comparator_noise -j 1 --corner tt --schematic --out build/noise | tee build/noise.log
+
+# Sweep load and Ip with the loss model at three corners, check it at
+# transistor points, and draw the datasheet's plots
+sweeps: netlist layout
+	scripts/sweeps.sh
+
+# Find the least transducer current at which the switches still close
+minimum: netlist layout
+	scripts/minimum_input.sh
 
 clean:
 	rm -rf build

@@ -210,3 +210,48 @@ way. The routine now uses the whole-circuit testbenches' tolerances (Gear,
 reltol = 1e-4, vntol = 0.1 uV, abstol = 0.01 pA, trtol = 2), all 100 samples
 trim, and the block and whole-circuit modes read the same design threshold
 within 1 uV. Each trim run costs about twice its former CPU time.
+
+Switch timing read with a voltage-forced drain
+----------------------------------------------
+
+The trim routine forces the drain through 2 Ohm, so the switch's own current
+never moves the drain. In the rectifier the transducer drives the drain as a
+current source, and an opening switch pushes the drain further negative,
+which holds the comparator on while the gate falls. The model's switch
+testbench therefore drives the drain through 1 kOhm with a current that
+falls through zero at Ip omega and at a third of it, and takes the trip point
+and the turn-off delay from the two currents at which the gate opens
+(-1.10 mV and 29 us at tt). Together they predict -0.52 mV on the trim
+routine's 20 V/s ramp, within 70 uV of the design threshold.
+
+Switch ramps at a low supply
+----------------------------
+
+The first switch testbench gave up at supplies of 0.55 and 0.7 V. There the
+gate rose 50 to 100 us after the drain fell, and the second turn-off ramp
+started 48 us after turn-on, inside the re-arm latch's blanking, which is
+longer than 92 us at a low supply. Each ramp now starts 300 us after
+turn-on, and a supply at which the gate rises more than 50 us late, the
+switch stays above 1 kOhm or the gate does not open is taken as one where
+the switch is only its body diode. The least working supply is the lowest
+tabled one from which the switch works, because a midpoint between two
+tabled supplies fell outside the on-resistance table.
+
+Path sweep current drained by its own source resistance
+-------------------------------------------------------
+
+The power path sweep forced its current through a source with 1 MOhm in
+parallel, which took 0.3 to 3 uA at the sweep's voltages and left the 2 uA
+column carrying almost nothing. The parallel resistance is now 10 GOhm, and
+the reader checks that the forced current flowed.
+
+Sweep points far from their steady state
+----------------------------------------
+
+At 100 uA the efficiency testbench's precharge (95% of the lossless output,
+0.42 V) lies far above what the passive rectifier holds, so in the measured
+cycles one switch carried no charge and its figures were refused. Each
+transistor point of `make sweeps` now starts at the model's output, prints
+the output's drift over the measured cycles, and reads PCE and VCE alone,
+since a passive point has no gate pulse to count. The model's tables now
+start at 0.1 V, because at 100 uA the output lies near 0.3 V.

@@ -6,9 +6,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# ngspice's `rusage totaltime` in a deck, and the trim routine's own line
+# ngspice's `rusage totaltime` in a deck, and the own line of the trim
+# routine and of the model testbench
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
-TRIM = re.compile(r"^trim: ngspice used ([0-9.]+) s of CPU", re.M)
+COMMAND = re.compile(r"^(?:trim|model): ngspice used ([0-9.]+) s of CPU", re.M)
 
 
 class TimeError(Exception):
@@ -18,7 +19,7 @@ class TimeError(Exception):
 def run_seconds(log):
     """CPU seconds of one run, from its log. A deck reports once at its end."""
     text = Path(log).read_text(errors="replace")
-    found = TRIM.findall(text) or ANALYSIS.findall(text)
+    found = COMMAND.findall(text) or ANALYSIS.findall(text)
     if not found:
         raise TimeError(f"{log}: no CPU time in the log")
     return float(found[-1])

@@ -18,14 +18,17 @@ def test_times_by_bench(tmp_path, capsys):
     write_log(tmp_path, "efficiency", "fast_rrec_9k", "run.log", "Total analysis time (seconds) = 20.75\n")
     write_log(tmp_path, "trim", "tt_seed_1", "command.log",
               "trim: comparator 1 code  8 trips\ntrim: ngspice used 11.0 s of CPU\n")
+    write_log(tmp_path, "model", "tt", "command.log",
+              "model: switch 64.74 Ohm\nmodel: ngspice used 352.5 s of CPU\n")
     times = cputime.bench_times(tmp_path)
-    assert times == {"efficiency": [20.75, 16.25], "trim": [11.0]} or \
-        times == {"efficiency": [16.25, 20.75], "trim": [11.0]}
+    assert times["model"] == [352.5]
+    assert times["trim"] == [11.0]
+    assert sorted(times["efficiency"]) == [16.25, 20.75]
     assert cputime.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.strip().split("\n")
     efficiency = [line for line in lines if line.startswith("efficiency")][0].split()
     assert efficiency[1:] == ["2", "18.5", "20.8", "37.0"]
-    assert lines[-1].split() == ["all", "3", "48.0"]
+    assert lines[-1].split() == ["all", "4", "400.5"]
 
 
 def test_missing_or_garbled_time_fails(tmp_path, capsys):

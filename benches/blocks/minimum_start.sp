@@ -1,0 +1,87 @@
+Renflux cold start at a reduced transducer current
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/renflux.spice
+.include ../../build/netlist/power_pmos.spice
+.include ../../build/netlist/combiner.spice
+.include ../../build/netlist/active_switch.spice
+.include ../../build/netlist/phase_gen.spice
+
+.param rrec=12k
+.param freq=120
+.param ipeak=150u
+.param cycles=30
+.csparam period={1/freq}
+.csparam last={(cycles + 1/12)/freq}
+
+* transducer
+Isource XN XP sin(0 {ipeak} {freq})
+Cp XP XN 130n
+Rp XP XN 1meg
+Rbond_p XP XPM 0.2
+Rbond_n XN XNM 0.2
+Vsense_p XPM VIP 0
+Vsense_n XNM VIN 0
+
+* load, empty at the start
+Crec VREC 0 10u ic=0
+Rload VREC 0 {rrec}
+
+* trim pins at mid code
+* Each pin is tied through 100 kOhm to VREC for a 1 or to VSS for a 0; the
+* other resistor is left open at 1 TOhm.
+.param code1=8 code2=8
+.func bit(code, index) {floor(code/pow(2, index)) - 2*floor(code/pow(2, index + 1))}
+.func pullup(code, index) {bit(code, index) > 0.5 ? 100k : 1e12}
+.func pulldown(code, index) {bit(code, index) > 0.5 ? 1e12 : 100k}
+Rt13u TRIM1_3 VREC {pullup(code1, 3)}
+Rt13d TRIM1_3 0 {pulldown(code1, 3)}
+Rt12u TRIM1_2 VREC {pullup(code1, 2)}
+Rt12d TRIM1_2 0 {pulldown(code1, 2)}
+Rt11u TRIM1_1 VREC {pullup(code1, 1)}
+Rt11d TRIM1_1 0 {pulldown(code1, 1)}
+Rt10u TRIM1_0 VREC {pullup(code1, 0)}
+Rt10d TRIM1_0 0 {pulldown(code1, 0)}
+Rt23u TRIM2_3 VREC {pullup(code2, 3)}
+Rt23d TRIM2_3 0 {pulldown(code2, 3)}
+Rt22u TRIM2_2 VREC {pullup(code2, 2)}
+Rt22d TRIM2_2 0 {pulldown(code2, 2)}
+Rt21u TRIM2_1 VREC {pullup(code2, 1)}
+Rt21d TRIM2_1 0 {pulldown(code2, 1)}
+Rt20u TRIM2_0 VREC {pullup(code2, 0)}
+Rt20d TRIM2_0 0 {pulldown(code2, 0)}
+
+Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
++ GATE1 GATE2 renflux
+
+.ic v(VREC)=0
+
+.control
+set num_threads=1
+save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
+
+* Raise gmin for the cold start, as the full start-up testbench does
+option gmin=1e-10
+
+* Keep the start-up testbench's Gear tolerances. Looser settings showed
+* false gate pulses, which would read as a rectifier that woke up.
+option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
+
+* Run the given number of cycles and the 30 degrees at which measured
+* cycles start. The stop time is printed to six digits, so 50 us are added
+* to keep the last cycle whole. A passive cycle costs about a fifth of an
+* active one.
+let stop = last + 50u
+tran 1u $&stop 0 20u uic
+set wr_singlescale
+set wr_vecnames
+wrdata minimum_start.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
+
+* Print the output over the last three cycles
+let first = last - 3*period
+meas tran vrec_mean avg v(VREC) from=$&first to=$&last
+echo "vrec_v = $&vrec_mean"
+
+* Report the analysis time for the CPU table
+rusage time
+.endc
+.end
