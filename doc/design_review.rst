@@ -142,6 +142,96 @@ with the other cells on transistors.
      - signoff run of the locked rows
      - Met. Every locked row runs as written.
 
+Status of every row
+-------------------
+
+The status of each row of both configurations after `signoff run --release`
+on the sources of commit 1481076, with active_switch from its extracted
+layout and the other cells on transistors. Both verdicts are SIGNOFF PASS
+and signoff/pending is empty, so no row needed the three-attempt record. The
+figures at every corner and load are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 15 35
+
+   * - row
+     - limit
+     - status
+     - worst figure over corners and loads
+   * - pce
+     - at least 72%, 12 kOhm
+     - met
+     - 97.05% (slow)
+   * - vce
+     - at least 93%, 12 kOhm
+     - met
+     - 96.99% (slow)
+   * - reverse_charge
+     - at most 2%, 9 to 15 kOhm
+     - met
+     - 1.8e-5% (slow, 15 kOhm)
+   * - function_typical
+     - at least 1.2 V at tt after a cold start
+     - met
+     - 1.297 V
+   * - function_corners
+     - exactly 1 gate pulse per switch and cycle, 9 to 15 kOhm
+     - met
+     - 1 everywhere
+   * - startup
+     - at most 60 cycles, 9 to 15 kOhm
+     - met
+     - 24 cycles (tt and slow, 15 kOhm)
+   * - bias_startup
+     - at least 90%, 0.9 to 1.6 V, both ramps
+     - met
+     - 99.85% (slow, 0.9 V)
+   * - offset_trimmed
+     - within 3 mV, 10 samples, 0.9 to 1.6 V
+     - met
+     - +1.10 mV (fast, 1.6 V); range -0.86 to +1.10 mV
+   * - offset_untrimmed
+     - reported
+     - reported
+     - -3.64 to +2.32 mV, sigma 1.36 mV
+   * - trim_reach_1, trim_reach_2
+     - mean and 3 sigma within 1
+     - met
+     - -0.72 to +0.65 (comparator 2)
+   * - quiescent
+     - at most 8 uA at tt and 1.3 V
+     - met
+     - 0.60 uA
+   * - model_pce
+     - within 3 points at tt
+     - met
+     - +0.12 points (model 97.35%, transistors 97.23%)
+   * - pce_stretch, vce_stretch
+     - at least 80% and 97% at tt
+     - met (stretch)
+     - 97.23% and 97.22%
+   * - gate_coverage (own)
+     - at least 95%, 9 to 15 kOhm
+     - met
+     - 99.991% (fast, 15 kOhm)
+   * - reverse_charge_late_code (own)
+     - at most 2% at codes 11, 15 kOhm
+     - met
+     - 1.16% (fast)
+   * - function_early_code, gate_coverage_early_code (own)
+     - exactly 1 pulse and at least 95% at codes 5, 9 and 15 kOhm
+     - met
+     - 1 pulse everywhere; at least 99.95% (fast, 15 kOhm)
+   * - active_switch: offset_trimmed, DRC, LVS, extraction
+     - within 3 mV on the block alone; zero DRC errors; LVS match
+     - met
+     - -0.61 to +0.78 mV; 0 DRC errors; LVS match; 9802 um2
+   * - planted faults
+     - each caught by its check
+     - met
+     - 3 of 3 in renflux (quiescent, bias_startup, vce), 1 of 1 in active_switch (LVS)
+
 Recorded runs
 -------------
 
@@ -205,9 +295,7 @@ step moves the trip point by about 0.99 mV, so codes 6 and 10 move it about
 
 The run at code 11 and 15 kOhm is the R2 case at typical (trip point about
 3 mV late). The plan's worst case for R2 is the fast corner at 15 kOhm, which
-was not run with a late code. The crossings of the specification's ranges
-(slow and cold, fast and hot at low supply) have not been run for each block
-yet.
+was not run with a late code then; the crossings below cover it.
 
 Crossings
 ~~~~~~~~~
@@ -292,3 +380,15 @@ A first run of the same target failed 4 of 100 samples with extra gate edges
 within a microsecond of turn-off, while the trim routine still integrated
 with trapezoidal steps; see the design notes.
 
+Model sweeps, least input and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make sweeps`, `make minimum` and `make noise` ran on the sources of commit
+1481076. Their records are records/sweeps.toml and records/minimum_input.toml,
+and the datasheet gives their results. In short: the model agrees with the
+transistors within 0.1 point of PCE and VCE at the 12 sweep points where the
+switches work, and within 3.2 points of PCE at the passive points (5 kOhm
+at 0.7 V, where the slow part closes each switch twice a cycle, and
+100 uA); from an empty Crec both switches wake from 215 uA at 12 kOhm at
+every corner, and settle within 60 cycles from 230 uA; the comparator's
+input-referred noise is estimated at 31 to 48 uV rms on the schematic.

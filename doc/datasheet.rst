@@ -1,0 +1,659 @@
+Renflux datasheet
+=================
+
+Renflux is a self-powered active full-wave rectifier for a piezoelectric
+harvester, on SKY130. You connect the transducer between VIP and VIN and a
+storage capacitor with its load on VREC, and the IP runs from its own
+output. Two cross-coupled pfets carry the current into two outputs, a
+four-pfet combiner joins those outputs into VREC, and two nfet switches, each
+closed by its own comparator, return the current to VSS. Every comparator
+has a 4-bit offset trim that you set on pins. At the bench transducer
+(300 uA at 120 Hz, Cp 130 nF, Rp 1 MOhm) into 12 kOhm and 10 uF, it delivers
+1.30 V with a power conversion efficiency (PCE) of 97.2%.
+
+The design ports the active NMOS dual-output cross-coupled rectifier with
+its DC-DC combiner of P. W. Yuen, G. Chong and H. Ramiah, "A high efficient
+dual-output rectifier for piezoelectric energy harvesting", Int. J.
+Electron. Commun. (AEU) 111 (2019), section 2.5, from 65 nm to SKY130. What
+changed, and why, is listed at the end.
+
+Block diagram
+-------------
+
+::
+
+                      power_pmos                    combiner
+     VIP o---+------ MP1 (gate VIN) --- VDC1 --- MP11, MP13 on P1B ---+
+             |                                                         +--- VREC o--- Crec, Rrec
+     VIN o---|---+-- MP2 (gate VIP) --- VDC2 --- MP12, MP14 on P2B ---+
+             |   |
+             |   +-- active_switch 1: MN1, comparator, trim DAC --- VSS    TRIM1[3:0], GATE1
+             +------ active_switch 2: MN2, comparator, trim DAC --- VSS    TRIM2[3:0], GATE2
+
+     phase_gen senses VIP and VIN and drives P1B and P2B. Every control block runs from VREC.
+
+In the positive half cycle the current leaves VIP through MP1 into VDC1,
+passes the combiner's phase 1 pair into VREC and the load, and returns
+through switch 1 into VIN. The negative half cycle uses MP2, VDC2, the
+phase 2 pair and switch 2. A comparator closes its switch once the drain
+falls below its trip point and opens it when the drain rises back through
+it, just before the current reverses. Before the control wakes, Crec charges
+through the pfets and the nfet body diodes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VIP, VIN
+     - analog in
+     - transducer terminals
+   * - VREC
+     - output and supply
+     - rectified output into Crec and Rrec, and the supply of every control block
+   * - VSS
+     - ground
+     - switch sources and substrate
+   * - TRIM1[3:0], TRIM2[3:0]
+     - digital in, VREC levels
+     - trim codes of the comparators on VIN and VIP, held static, mid code 1000
+   * - GATE1, GATE2
+     - digital out, test
+     - switch gates, read by the trim procedure; leave them unloaded in use
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+     - note
+   * - output VREC, which is also the supply
+     - 0.9 to 1.6 V
+     - set by the source and the load; at most 1.8 V, the rating of the 1.8 V devices
+   * - transducer current Ip at 120 Hz, Cp 130 nF, Rp 1 MOhm
+     - 300 uA nominal
+     - at least 230 uA at 12 kOhm for active operation from an empty Crec, which gives about 0.99 V
+   * - load Rrec
+     - 9 to 15 kOhm at 300 uA
+     - 17 kOhm keeps VREC below 1.6 V, 21 kOhm below 1.8 V
+   * - storage capacitor Crec
+     - 10 uF
+     - sets a ripple of about 20 mV at 12 kOhm
+   * - junction temperature
+     - 0 to 70 C
+     -
+   * - trim pins
+     - tied to VREC or VSS, directly or through up to 100 kOhm
+     - the code is read once per part on a tester, see below
+
+The least input for active operation was found with 30- and 60-cycle cold
+starts from an empty Crec at 12 kOhm and mid code, with the extracted
+active_switch (`make minimum`, records/minimum_input.toml, run on the
+sources of commit 1481076). At 215 uA both switches wake at every corner
+(after 26, 23 and 12 cycles at tt, slow and fast) and the output reaches
+0.93 V with a PCE of 92 to 96%. At 200 uA the typical part never wakes: the
+pfets and the body diodes hold the output at 0.40 V, below the level at which
+the comparators and the combiner's gate drive start to work, and the PCE is
+24%. The slow part wakes at 200 uA and the fast one at 175 uA. At 215 uA
+the typical output still moves by 0.55% over the last five of 60 cycles,
+more than the 0.5% that the start-up testbench calls settled, while at
+230 uA every corner settles within 60 cycles at 0.99 V with a PCE of 94 to
+96%. So you should treat 230 uA at 12 kOhm, or an output of 0.99 V, as the
+least input, and 215 uA as the edge at which the switches still wake. A
+rectifier that is already running keeps working to lower inputs, down to an
+output of 0.5 to 0.65 V (the least supply at which the switch works in the
+model's block testbench, see the Ip sweep below), but it will not restart
+there after the output has collapsed.
+
+Performance
+-----------
+
+Every locked row of the specification holds at every corner and load. The
+figures below come from `signoff run --release` of both configurations on
+the sources of commit 1481076 (both verdicts SIGNOFF PASS). The CI run of
+the commit that holds this datasheet gave the same figures. In every
+whole-circuit row, active_switch is simulated from its extracted layout
+(capacitance only) and power_pmos, combiner and phase_gen from their
+schematics with estimated wire loads; the source column says so. The corners
+are tt (27 C), slow (ss, 0 C) and fast (ff, 70 C). The whole circuit supplies
+itself, so its supply corners are the loads of 9, 12 and 15 kOhm, and block
+testbenches are forced at 0.9, 1.3 and 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - row, condition
+     - limit
+     - source
+     - tt
+     - slow
+     - fast
+     - margin
+   * - PCE, 12 kOhm (pce)
+     - at least 72%
+     - extracted core
+     - 97.23%
+     - 97.05%
+     - 97.23%
+     - 25.05 points
+   * - VCE, 12 kOhm (vce)
+     - at least 93%
+     - extracted core
+     - 97.22%
+     - 96.99%
+     - 97.37%
+     - 3.99 points
+   * - reverse charge, worst switch and cycle, 9 kOhm (reverse_charge)
+     - at most 2%
+     - extracted core
+     - 1.2e-5%
+     - 1.5e-5%
+     - 4e-7%
+     - 2.00 points
+   * - the same, 12 kOhm
+     - at most 2%
+     - extracted core
+     - 1.2e-5%
+     - 1.7e-5%
+     - 6e-7%
+     - 2.00 points
+   * - the same, 15 kOhm
+     - at most 2%
+     - extracted core
+     - 1.2e-5%
+     - 1.8e-5%
+     - 8e-7%
+     - 2.00 points
+   * - gate pulses per switch and cycle, 9, 12 and 15 kOhm (function_corners)
+     - exactly 1
+     - extracted core
+     - 1
+     - 1
+     - 1
+     - none lost
+   * - output after a cold start, 12 kOhm (function_typical)
+     - at least 1.2 V at tt
+     - extracted core
+     - 1.297 V
+     -
+     -
+     - 97 mV
+   * - cycles to 90% from an empty Crec, 9 kOhm (startup)
+     - at most 60
+     - extracted core
+     - 19
+     - 20
+     - 18
+     - 40 cycles
+   * - the same, 12 kOhm
+     - at most 60
+     - extracted core
+     - 22
+     - 22
+     - 21
+     - 38 cycles
+   * - the same, 15 kOhm
+     - at most 60
+     - extracted core
+     - 24
+     - 24
+     - 23
+     - 36 cycles
+   * - bias current 1 ms after 90% of vdd over settled, worst of both ramps, 0.9 V (bias_startup)
+     - at least 90%
+     - extracted block
+     - 99.87%
+     - 99.85%
+     - 99.90%
+     - 9.85 points
+   * - the same, 1.3 V
+     - at least 90%
+     - extracted block
+     - 99.97%
+     - 99.98%
+     - 99.97%
+     - 9.97 points
+   * - the same, 1.6 V
+     - at least 90%
+     - extracted block
+     - 99.99%
+     - 99.99%
+     - 99.98%
+     - 9.98 points
+   * - trimmed offset, 10 samples, both comparators, 0.9 V (offset_trimmed)
+     - within 3 mV
+     - extracted core
+     - -0.75 to +0.54 mV
+     - -0.86 to +0.33 mV
+     - -0.61 to +0.50 mV
+     - 2.14 mV
+   * - the same, 1.3 V
+     - within 3 mV
+     - extracted core
+     - -0.53 to +0.48 mV
+     - -0.55 to +0.40 mV
+     - -0.35 to +0.83 mV
+     - 2.17 mV
+   * - the same, 1.6 V
+     - within 3 mV
+     - extracted core
+     - -0.46 to +0.69 mV
+     - -0.46 to +0.57 mV
+     - -0.36 to +1.10 mV
+     - 1.90 mV
+   * - trimmed offset, block alone, 10 samples, 0.9 / 1.3 / 1.6 V (active_switch: offset_trimmed)
+     - within 3 mV
+     - extracted block
+     - -0.48 to +0.71 mV
+     - -0.41 to +0.68 mV
+     - -0.61 to +0.78 mV
+     - 2.22 mV
+   * - untrimmed offset, 10 samples, both comparators (offset_untrimmed)
+     - reported
+     - extracted core
+     - -3.64 to +2.32 mV, sigma 1.36 mV
+     -
+     -
+     -
+   * - trim reach used, mean and 3 sigma, comparator 1 (trim_reach_1)
+     - within 1
+     - extracted core
+     - -0.55 to +0.45
+     -
+     -
+     - 0.45
+   * - the same, comparator 2 (trim_reach_2)
+     - within 1
+     - extracted core
+     - -0.72 to +0.65
+     -
+     -
+     - 0.28
+   * - quiescent draw at 1.3 V (quiescent)
+     - at most 8 uA at tt
+     - extracted core
+     - 0.60 uA
+     -
+     -
+     - 7.40 uA
+   * - model PCE less transistor PCE, 12 kOhm (model_pce)
+     - within 3 points at tt
+     - model, against the extracted core
+     - +0.12 points
+     -
+     -
+     - 2.88 points
+   * - PCE, 12 kOhm, stretch (pce_stretch)
+     - at least 80% at tt
+     - extracted core
+     - 97.23%
+     -
+     -
+     - 17.23 points
+   * - VCE, 12 kOhm, stretch (vce_stretch)
+     - at least 97% at tt
+     - extracted core
+     - 97.22%
+     -
+     -
+     - 0.22 points
+
+Four own rows guard the edges of the trimmed band and the gate coverage,
+with the same sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - row, condition
+     - limit
+     - source
+     - tt
+     - slow
+     - fast
+     - margin
+   * - forward charge carried with the gate on, worst of 9, 12 and 15 kOhm (gate_coverage)
+     - at least 95%
+     - extracted core
+     - 99.996%
+     - 99.997%
+     - 99.991%
+     - 4.99 points
+   * - reverse charge, both codes three steps late (11), 15 kOhm (reverse_charge_late_code)
+     - at most 2%
+     - extracted core
+     - 0.82%
+     - 0.62%
+     - 1.16%
+     - 0.84 points
+   * - gate pulses, both codes three steps early (5), 9 and 15 kOhm (function_early_code)
+     - exactly 1
+     - extracted core
+     - 1
+     - 1
+     - 1
+     - none lost
+   * - forward charge with the gate on, codes three steps early, worst of 9 and 15 kOhm (gate_coverage_early_code)
+     - at least 95%
+     - extracted core
+     - 99.96%
+     - 99.97%
+     - 99.95%
+     - 4.95 points
+
+The sign-off of active_switch also gave zero DRC errors (KLayout's and
+Magic's rules), an LVS match and a capacitance-only extraction, and every
+planted fault was caught: the start-up pull-down with its gate on VDD
+(quiescent), the start-up pull-down left off PB (bias_startup), the
+combiner switches entered with one finger's width (vce, 86.66% at tt, which
+also moves the model's combiner loss from 0.69 to 9.64 points) and the
+over-tall Kelvin jumper of the layout (LVS).
+
+Efficiency against load and Ip
+------------------------------
+
+The loss model (renflux/model.py) computes one half cycle of the rectifier
+from its equations: the flip of Cp between the two outputs, the transducer
+current with the output clamping it, the drop and conduction loss of the
+switch, the pfet, the combiner pair and the wires, the reverse charge from
+the trip point and turn-off delay, the body-diode share after an early
+turn-off, the turn-on undershoot, the quiescent draw and the combiner's gate
+charge. It solves for the output at which each half cycle's charge feeds the
+load and the draw. Its parameters come from block simulations made in the
+same run at the same corner: drops of power_pmos and the combiner against
+supply and current, the on-resistance, trip point and delays of the extracted
+active_switch from a drain ramp driven as the transducer drives it, the
+switch's body diode, and the control draw from the quiescent testbench.
+
+At tt and 12 kOhm the model's testbench (in the CI run above) gives the
+split below. The model's PCE is 97.35% against 97.23% from the transistor
+transient of the same run, so it errs by +0.12 points (row model_pce, limit
+3 points). Its VCE is 97.57% against 97.22%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share of the input power (model, tt, 12 kOhm)
+     - points
+   * - output (PCE)
+     - 97.35
+   * - nfet switch conduction (65 Ohm)
+     - 1.18
+   * - combiner pair conduction (38 Ohm at 200 uA)
+     - 0.69
+   * - quiescent draw of the control (0.60 uA)
+     - 0.54
+   * - pfet conduction (10 Ohm at 200 uA)
+     - 0.18
+   * - top-level wires (3.5 Ohm)
+     - 0.06
+   * - turn-on undershoot (5.0 us turn-on delay)
+     - 0.001
+   * - combiner gate charge
+     - 0.0002
+   * - reverse charge and body diode after an early turn-off
+     - 0 (trip point -1.10 mV, turn-off delay 29 us: the switch opens with 10 uA still flowing forward)
+
+The conduction losses dominate, and the switch's share is the price of its
+deliberately small size (see the changes from the published design).
+
+`make sweeps` runs the model over the load (5 to 30 kOhm at 300 uA) and
+over Ip (100 to 600 uA at 12 kOhm) at each corner, with the parameters of
+the model testbench at that corner, and checks it against the efficiency
+testbench on transistors (extracted active_switch) at both ends and the
+middle of each sweep. Each transistor run starts at the model's output, and
+the record keeps the drift of the output over its measured cycles. The
+figures below come from the `make sweeps` run on the sources of commit
+1481076 (records/sweeps.toml). A model point takes about 1 s, a transistor
+run 30 to 160 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - output (transistors)
+     - model PCE less transistors, tt / slow / fast
+     - model VCE less transistors, tt / slow / fast
+   * - 17.5 kOhm, 300 uA
+     - 1.59 V
+     - +0.03 / -0.00 / +0.04 points
+     - +0.01 / +0.01 / +0.01 points
+   * - 30 kOhm, 300 uA
+     - 1.98 V
+     - +0.01 / +0.02 / +0.09 points
+     - +0.02 / +0.01 / +0.02 points
+   * - 350 uA, 12 kOhm
+     - 1.52 V
+     - -0.01 / -0.01 / +0.03 points
+     - +0.01 / +0.00 / +0.01 points
+   * - 600 uA, 12 kOhm
+     - 2.61 V
+     - +0.00 / +0.03 / +0.03 points
+     - +0.03 / +0.03 / +0.03 points
+   * - 5 kOhm, 300 uA
+     - 0.70 to 0.72 V
+     - -0.79 / +1.29 / -0.56 points
+     - -0.62 / +13.42 / -0.57 points
+   * - 100 uA, 12 kOhm
+     - 0.18 to 0.33 V, falling
+     - +3.14 / +0.09 / +3.23 points
+     - +2.43 / +0.94 / +3.85 points
+
+Wherever the switches work, the model agrees with the transistors within
+0.1 point. Two kinds of point lie outside the operating conditions and
+agree less well. At 5 kOhm the output is 0.70 to 0.72 V, below the 0.9 V supply
+range: at slow each switch closes twice a cycle, which the model does not
+describe, and the spike of the second closing sets the transistors' peak
+input, so their VCE reads 13 points lower. At 100 uA the rectifier is
+passive, its output was still falling by 6 to 7% over the measured cycles,
+and the model's passive description (switch as its body diode) errs by up to
+3.2 points. The points at 30 kOhm and 600 uA lie above 1.8 V, beyond the
+rating of the 1.8 V devices, and show the model's range only.
+
+The Ip sweep shows the rectifier already running. Below about 200 uA the
+model keeps the switches active as long as the output stays above the
+least supply at which the switch works, but from an empty Crec the
+rectifier does not wake below 215 uA (see the operating conditions).
+
+.. image:: sweep_load.png
+
+.. image:: sweep_ip.png
+
+Comparator noise
+----------------
+
+The comparator's input-referred noise is an estimate. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the
+estimate is a .noise analysis of the first stage (the common-gate pair MN5,
+MN6 with its cascodes and loads) on the schematic, with the drain held at the
+stage's DC trip point and mid code. The output noise at the first stage's
+output is integrated from 1 Hz to 100 MHz, where the stage's own pole limits
+it, and referred to the drain by the stage's low-frequency gain
+(benches/blocks/comparator_noise.sp, run by `make noise` and at slow and
+fast on the sources of commit 1481076).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (estimate, schematic)
+     - tt
+     - slow
+     - fast
+   * - first-stage gain, drain to stage output
+     - 1240
+     - 683
+     - 1413
+   * - first-stage bandwidth
+     - 7.7 kHz
+     - 8.5 kHz
+     - 2.6 kHz
+   * - input-referred density at 1 kHz
+     - 358 nV/sqrt(Hz)
+     - 415 nV/sqrt(Hz)
+     - 367 nV/sqrt(Hz)
+   * - integrated input-referred noise, 1 Hz to 100 MHz
+     - 39 uV rms
+     - 48 uV rms
+     - 31 uV rms
+   * - the same from 120 Hz up
+     - 37 uV rms
+     - 46 uV rms
+     - 27 uV rms
+
+Flicker noise of the input pair and its bias diodes dominates below about
+1 kHz, and a thermal floor of about 230 nV/sqrt(Hz) takes over above
+10 kHz. Even at six times the worst estimate (0.29 mV), the noise stays
+inside the 0.5 mV spare of the trimmed-offset budget, under a third of the
+1 mV trim step and under a tenth of the 3 mV limit, so it moves neither the
+code choice nor the reverse charge.
+
+Trim procedure
+--------------
+
+Each comparator's offset is trimmed once per part, at 27 C, with VREC forced
+at 1.3 V. The trim DAC steers current between the comparator's two input
+branches. One code step moves the trip point by about 1.0 mV, and the reach
+is about -8 to +7 mV around mid code. The target of every trim is the design
+threshold, -0.5864 mV, which is the trip point at mid code of a part with no
+mismatch at typical, 27 C and 1.3 V. It sits below zero by design, so that a
+part trimmed to the late edge of its band still opens before the reverse
+current grows.
+
+Conditions and connections:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - forced or read
+   * - VREC
+     - forced at 1.3 V through at most 1 Ohm, with 10 uF on the pin
+   * - drain of the comparator under test (VIN for comparator 1, VIP for comparator 2)
+     - forced from a source of at most 2 Ohm, and read by a separate Kelvin sense line at the pin, because the switch draws current once it closes
+   * - the other input
+     - held at VREC, so that its switch stays open and the combiner and pfets carry no current
+   * - TRIM pins of the comparator under test
+     - set to the code being read; the other comparator's pins at mid code 1000
+   * - GATE of the comparator under test
+     - read with a threshold at VREC / 2 and a load under 10 pF
+
+Each read measures the trip point at one code:
+
+1. Arm the re-arm latch: hold the drain at VREC for 20 us.
+2. Step the drain within 1 us to the hold level, 8 mV below the trip point
+   that you expect at that code, and never above -10 mV. GATE must rise and
+   stay high for the 150 us hold. A falling GATE edge in the hold fails the
+   read.
+3. Ramp the drain up at 20 mV per ms to 3 mV above the expected trip point
+   (8 mV at mid code, where nothing is known yet, and 0.3 mV more for every
+   code between the one read and the nearest code already read).
+4. Record the drain voltage at the pin at the falling edge of GATE. A read
+   with more than one falling edge fails. With no edge, repeat the read once
+   with the ramp running to 25 mV above the design threshold, and fail the
+   part if GATE still does not fall.
+
+The code is chosen as follows:
+
+1. Read mid code (8) and take the untrimmed offset as its trip point less
+   the design threshold.
+2. Start at the code that the offset predicts at 1 mV a step, and read
+   neighbouring codes until two adjacent codes bracket the design
+   threshold. Choose the one whose trip point lies nearer.
+3. Read the end code that corrects the offset (0 for a positive offset, 15
+   for a negative one), so that the reach used is recorded.
+4. Trim comparator 1, then comparator 2, and write both codes to the part's
+   TRIM pins (or to the fuses of the chip that holds the IP).
+
+Fail the part if any of these holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - limit
+   * - a read fails (edge in the hold, more than one edge, or none after the repeat)
+     - none allowed
+   * - the design threshold lies beyond code 0 or code 15
+     - none allowed (offset beyond the reach)
+   * - trimmed trip point at 27 C and 1.3 V, from the design threshold
+     - within 0.75 mV (half a step and the test's resolution)
+   * - step between the two bracketing codes
+     - 0.8 to 1.2 mV
+
+A read holds the drain for about 1 ms (20 us armed, 150 us held and about
+0.8 ms of ramp). A comparator takes three to six reads, so a part needs
+about 12 ms of forcing at most, plus the tester's settling for each force.
+The same steps run in renflux/trim.py, which the sign-off runs as the trim
+testbench on the whole rectifier and, in its block mode, on one extracted
+active_switch. Over 100 mismatch samples at tt, 27 C and 1.3 V (the
+`make mismatch` run of commit 2cdbae9, extracted core) the untrimmed
+offset had a sigma of 1.26 mV, every sample trimmed, and the trimmed offset
+lay between -0.66 and +0.52 mV.
+
+The trim holds across temperature and supply, because the input stage runs
+in weak inversion. The code chosen at 27 C and 1.3 V keeps the trip point
+within 3 mV of the design threshold from 0 to 70 C and from 0.9 to 1.6 V
+(see the performance table).
+
+Layout
+------
+
+.. image:: active_switch_layout.png
+
+active_switch is 9802 um2 (154 x 64 um), drawn by layout/active_switch.tcl
+from three pieces: the switch with the output stage and re-arm latch (left,
+with the timer capacitor), the comparator's reference and input stage
+(middle, with the ABBA input row at the bottom and the interdigitated pfets
+above) and the trim DAC's unit array (right). Both switches are instances of
+this cell. The power pfets, the combiner and the phase generator are not
+drawn yet and run from their schematics with estimated wire loads.
+
+Changes from the published design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - part
+     - published (65 nm)
+     - here (SKY130), and why
+   * - comparator output
+     - two inverters to the switch gate
+     - a re-arm latch ahead of the inverters lets each switch close once per half cycle. When a comparator opens its switch with forward current still flowing, the rest of the current drags the drain back below the trip point, and a plain comparator closes the switch again many times. The latch ignores a falling gate edge for about 92 us after turn-on (blanking), so that a dropout right at turn-on can close the switch again, and it re-arms only while the drain is high and the comparator itself reads off.
+   * - combiner
+     - four pfets on two pulses, wiring not given
+     - each phase is a back-to-back pair in series (MP11 with MP13, MP12 with MP14), each well on its own source, so that no body diode conducts into or out of an idle output
+   * - offset trim
+     - none
+     - a 4-bit binary-weighted current DAC per comparator steers 15 units between the two input branches. A built-in skew of one unit, nulled at mid code, makes it correct either sign, and three more skew units place the design threshold 0.59 mV below zero
+   * - comparator bias
+     - diode-connected bias (MN3, MN4) from the supply
+     - a self-biased beta-multiplier reference (about 55 nA a branch) with a start-up leg, so that the bias and the weak-inversion trim step hold from 0.9 to 1.6 V
+   * - switch and pfet sizes
+     - nfet 128 um, pfet 16 um, L = 65 nm
+     - nfet_01v8_lvt switch 15.5 um (65 Ohm at 1.3 V), pfets 600 um and combiner devices 320 um, all at L = 0.15 um. The switch is kept small on purpose: its on-resistance turns a trip-point error into a current, so a smaller switch gives finer timing, and at 65 Ohm a 3 mV trim residual costs under 2% of reverse charge
+   * - phase generator
+     - two pulses derived from the input cycle
+     - a cross-coupled NAND pair with starved delay chains, driven from VIP and VIN, with about 1 us of non-overlap at typical
+
+What is not covered
+-------------------
+
+- The flip-capacitor stage that would recycle Cp's charge is later work.
+- Only active_switch is drawn. The power pfets, the combiner and the phase
+  generator run from their schematics with estimated wire loads.
+- The comparator noise is an estimate from .noise, because ngspice has no
+  periodic noise analysis and its devices are silent in transient.
+- The loss model reads the trip point and delays at 1.3 V and uses them at
+  every output, and it assumes that both half cycles are alike.
+- Points of the sweeps above 1.8 V of output lie beyond the rating of the
+  1.8 V devices and are shown for the model's range only.

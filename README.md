@@ -48,17 +48,18 @@ nfet body diodes.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit
-2cdbae9 (`make test`, which runs `signoff run` whole on
-signoff/renflux.toml and signoff/active_switch.toml). The rectifier's
-verdict is SIGNOFF OPEN, because the loss model and its row are not built
-yet, and the active switch's verdict is SIGNOFF PASS. In every whole-circuit
-row, active_switch is simulated from its extracted layout (capacitance only)
-and power_pmos, combiner and phase_gen from their xschem netlists with
-estimated wire loads. Corners are tt (27 C), slow (ss, 0 C) and fast (ff,
-70 C). The whole circuit takes its supply from the load, so its supply
-corners are the loads of 9, 12 and 15 kOhm. Block testbenches are forced at
-0.9, 1.3 and 1.6 V.
+The figures below come from `signoff run --release` of
+signoff/renflux.toml and signoff/active_switch.toml on the sources of commit
+1481076. Both verdicts are SIGNOFF PASS, with nothing open. The CI run of
+the commit that holds this README (`.ci/run` in a fresh clone, which runs
+`make test`) gave the same figures. In every whole-circuit row, active_switch is simulated from
+its extracted layout (capacitance only) and power_pmos, combiner and
+phase_gen from their xschem netlists with estimated wire loads. Corners are
+tt (27 C), slow (ss, 0 C) and fast (ff, 70 C). The whole circuit takes its
+supply from the load, so its supply corners are the loads of 9, 12 and
+15 kOhm. Block testbenches are forced at 0.9, 1.3 and 1.6 V. The datasheet,
+doc/datasheet.rst, holds the operating conditions, the efficiency against
+load and Ip, the comparator noise estimate and the written trim procedure.
 
 | figure | limit | tt | slow | fast | margin | source |
 |---|---|---|---|---|---|---|
@@ -80,16 +81,36 @@ corners are the loads of 9, 12 and 15 kOhm. Block testbenches are forced at
 | forward charge with the gate on, codes three steps early, 9 and 15 kOhm (own row) | at least 95% | 99.96% | 99.97% | 99.95% | 4.95 points | extracted core |
 | PCE into 12 kOhm, stretch | at least 80% at tt | 97.23% | | | 17.2 points | extracted core |
 | VCE into 12 kOhm, stretch | at least 97% at tt | 97.22% | | | 0.22 points | extracted core |
-| model PCE less transistor PCE | within 3 points | not built yet | | | | model |
+| model PCE less transistor PCE, 12 kOhm | within 3 points at tt | +0.12 points | | | 2.88 points | model against extracted core |
 
 The last cycle of the cold start at tt and 12 kOhm has a PCE of 97.31%, a VCE
 of 97.57% and a reverse charge of 1.4e-5%. The design threshold of the trim
 is -0.5864 mV (mid code, no mismatch, tt, 27 C, 1.3 V, extracted core); the
 block mode of the trim routine reads the same within 1 uV. The sign-off of
 active_switch also passed zero DRC errors in KLayout's and Magic's rules, an
-LVS match and the capacitance-only extraction. All three planted faults were
+LVS match and the capacitance-only extraction. All four planted faults were
 caught: the start-up pull-down with its gate on VDD (quiescent), the start-up
-pull-down left off PB (bias_startup) and the over-tall Kelvin jumper (LVS).
+pull-down left off PB (bias_startup), the over-tall Kelvin jumper (LVS) and
+the combiner switches entered with one finger's width (VCE).
+
+The loss model (renflux/model.py) takes its parameters from block
+simulations of the same run at the same corner and splits the input power at
+tt and 12 kOhm as follows (model testbench of the same CI run).
+
+| share of the input power (model, tt, 12 kOhm) | points |
+|---|---|
+| output (PCE) | 97.35 |
+| nfet switch conduction (65 Ohm) | 1.18 |
+| combiner pair conduction (38 Ohm) | 0.69 |
+| quiescent draw (0.60 uA) | 0.54 |
+| pfet conduction (10 Ohm) | 0.18 |
+| top-level wires (3.5 Ohm) | 0.06 |
+| turn-on undershoot, gate charge, reverse charge, body diode | under 0.002 |
+
+The model's PCE exceeds the transistors' 97.23% by 0.12 points. Against load
+(5 to 30 kOhm) and Ip (100 to 600 uA) at the three corners it agrees with
+the transistors within 0.1 point wherever the switches work (`make sweeps`,
+records/sweeps.toml, plots in the datasheet).
 
 ### Active switch layout
 
@@ -104,28 +125,29 @@ the bottom and the interdigitated pfets above) and the trim DAC's unit array
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, from ngspice's own analysis time
-(the trim routine counts its ngspice process), on 8 cores, with 401 CPU
-minutes and 52 minutes of wall time for the whole of `.ci/run`.
+CPU seconds of each run in the same release run, from ngspice's own analysis
+time (the trim routine and the model testbench count their ngspice
+processes), on 8 cores, with 66 minutes of wall time for both
+configurations.
 
 | configuration | testbench | runs | mean | max |
 |---|---|---|---|---|
-| renflux | efficiency | 18 | 114 s | 146 s |
-| renflux | startup | 9 | 1576 s | 2027 s |
-| renflux | trim | 100 | 68 s | 101 s |
-| renflux | bias_startup | 18 | 16 s | 23 s |
-| renflux | quiescent | 2 | 22 s | 25 s |
+| renflux | efficiency | 21 | 112 s | 137 s |
+| renflux | startup | 9 | 1803 s | 2419 s |
+| renflux | trim | 100 | 79 s | 109 s |
+| renflux | model | 1 | 345 s | 345 s |
+| renflux | bias_startup | 18 | 15 s | 24 s |
+| renflux | quiescent | 2 | 26 s | 31 s |
 | active_switch | trim (block mode) | 90 | 7 s | 11 s |
 
 The start-up runs dominate: 60 cycles of the extracted core at the tight
-tolerances take about 26 minutes each. CI aims at 30 minutes and takes 52.
+tolerances take about 30 minutes each. CI aims at 30 minutes and takes
+about an hour.
 
 ### Open items
 
-signoff/pending lists what is not built yet: the loss model with its
-model_pce row, its sweeps and the comparator noise estimate, the datasheet
-with the written trim procedure, and the planted fault that must move a
-figure of the model. Every other row of both configurations is met.
+signoff/pending is empty: every row, cell and fault of the specification is
+built, and every row is met.
 
 ## Running it
 
@@ -150,8 +172,10 @@ make test
 ```
 
 `make unit` runs only the unit tests, `make layout` draws active_switch into
-build/layout/, and `make records`, `make crossings` and `make mismatch` repeat
-the runs that stay outside CI (see doc/design_review.rst).
+build/layout/, and `make records`, `make crossings`, `make mismatch`,
+`make sweeps`, `make minimum` and `make noise` repeat the runs that stay
+outside CI (see doc/design_review.rst and doc/datasheet.rst). `make sweeps`
+also redraws the datasheet's plots.
 
 ## Layout of the repository
 
@@ -161,8 +185,8 @@ the runs that stay outside CI (see doc/design_review.rst).
 | spice/ | the SPICE top level with estimated wire loads |
 | layout/ | the Magic script of active_switch and its three pieces |
 | benches/ | whole-circuit testbenches, bias_startup, and block testbenches in benches/blocks/ |
-| renflux/ | waveform measurements, the trim routine and the CPU table |
+| renflux/ | waveform measurements, the trim routine, the loss model with its testbench and sweeps, and the CPU table |
 | signoff/ | sign-off configurations, the locked limits and the open items |
-| records/ | the configuration of the crossings runs |
+| records/ | the configuration of the crossings runs and the records of the sweeps and the least input |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, the layout picture and the sweep plots |
