@@ -118,7 +118,7 @@ Performance
 Every locked row of the specification holds at every corner and load. The
 figures below come from `signoff run --release` of both configurations on
 the sources of commit 1481076 (both verdicts SIGNOFF PASS). The CI run of
-the commit that holds this datasheet gave the same figures. In every
+commit 9f1c5c0 gave the same figures. In every
 whole-circuit row, active_switch is simulated from its extracted layout
 (capacitance only) and power_pmos, combiner and phase_gen from their
 schematics with estimated wire loads; the source column says so. The corners
@@ -543,7 +543,7 @@ Conditions and connections:
    * - TRIM pins of the comparator under test
      - set to the code being read; the other comparator's pins at mid code 1000
    * - GATE of the comparator under test
-     - read with a threshold at VREC / 2 and a load under 10 pF
+     - read at VREC / 2 through a buffer of well under 0.1 pF, because the comparator's output stage is sized to drive only the switch gate (the trim testbench loads GATE with 5 fF)
 
 Each read measures the trip point at one code:
 

@@ -51,8 +51,9 @@ nfet body diodes.
 The figures below come from `signoff run --release` of
 signoff/renflux.toml and signoff/active_switch.toml on the sources of commit
 1481076. Both verdicts are SIGNOFF PASS, with nothing open. The CI run of
-the commit that holds this README (`.ci/run` in a fresh clone, which runs
-`make test`) gave the same figures. In every whole-circuit row, active_switch is simulated from
+commit 9f1c5c0 (`.ci/run` in a fresh clone with an empty HOME, which runs
+`make test`) gave the same figures and both verdicts SIGNOFF PASS, in about
+58 minutes of wall time. In every whole-circuit row, active_switch is simulated from
 its extracted layout (capacitance only) and power_pmos, combiner and
 phase_gen from their xschem netlists with estimated wire loads. Corners are
 tt (27 C), slow (ss, 0 C) and fast (ff, 70 C). The whole circuit takes its
