@@ -82,10 +82,10 @@ Operating conditions
      - at least 230 uA at 12 kOhm for active operation from an empty Crec, which gives about 0.99 V
    * - load Rrec
      - 9 to 15 kOhm at 300 uA
-     - 17 kOhm keeps VREC below 1.6 V, 21 kOhm below 1.8 V
+     - 17 kOhm keeps VREC below 1.6 V, 21 kOhm below 1.8 V (model sweep at tt)
    * - storage capacitor Crec
      - 10 uF
-     - sets a ripple of about 20 mV at 12 kOhm
+     - sets a ripple of about 20 mV at 12 kOhm (by hand)
    * - junction temperature
      - 0 to 70 C
      -
@@ -373,7 +373,7 @@ supply and current, the on-resistance, trip point and delays of the extracted
 active_switch from a drain ramp driven as the transducer drives it, the
 switch's body diode, and the control draw from the quiescent testbench.
 
-At tt and 12 kOhm the model's testbench (in the CI run above) gives the
+At tt and 12 kOhm the model's testbench (in the release run above) gives the
 split below. The model's PCE is 97.35% against 97.23% from the transistor
 transient of the same run, so it errs by +0.12 points (row model_pce, limit
 3 points). Its VCE is 97.57% against 97.22%.

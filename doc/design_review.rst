@@ -387,8 +387,8 @@ Model sweeps, least input and noise
 1481076. Their records are records/sweeps.toml and records/minimum_input.toml,
 and the datasheet gives their results. In short: the model agrees with the
 transistors within 0.1 point of PCE and VCE at the 12 sweep points where the
-switches work, and within 3.2 points of PCE at the passive points (5 kOhm
-at 0.7 V, where the slow part closes each switch twice a cycle, and
-100 uA); from an empty Crec both switches wake from 215 uA at 12 kOhm at
+switches work once a cycle inside the operating range, and within 3.2
+points of PCE at the points outside it (5 kOhm at 0.7 V, where the slow part
+closes each switch twice a cycle, and the passive point at 100 uA); from an empty Crec both switches wake from 215 uA at 12 kOhm at
 every corner, and settle within 60 cycles from 230 uA; the comparator's
 input-referred noise is estimated at 31 to 48 uV rms on the schematic.

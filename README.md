@@ -96,7 +96,8 @@ the combiner switches entered with one finger's width (VCE).
 
 The loss model (renflux/model.py) takes its parameters from block
 simulations of the same run at the same corner and splits the input power at
-tt and 12 kOhm as follows (model testbench of the same CI run).
+tt and 12 kOhm as follows (model testbench of the same release run; the CI
+run gave the same split).
 
 | share of the input power (model, tt, 12 kOhm) | points |
 |---|---|
