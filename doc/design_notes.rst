@@ -255,3 +255,14 @@ transistor point of `make sweeps` now starts at the model's output, prints
 the output's drift over the measured cycles, and reads PCE and VCE alone,
 since a passive point has no gate pulse to count. The model's tables now
 start at 0.1 V, because at 100 uA the output lies near 0.3 V.
+
+Cold-start runs cut short at a reduced input
+--------------------------------------------
+
+The first 60-cycle runs of `make minimum` gave no figures from their post,
+because signoff passes the cycle count as 60.0, which shell arithmetic
+refuses, and they stopped 0.4 us short of cycle 60, because ngspice printed
+the stop time to six digits. The post now strips the fraction, the deck adds
+50 us to its stop time, and the summary (renflux/minimum.py) reads every
+waveform itself, so the recorded table covers cycles 57 to 59 of those five
+runs.
