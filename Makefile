@@ -3,7 +3,7 @@
 CELLS := power_pmos combiner active_switch phase_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/renflux.toml
-CONFIGS := signoff/renflux.toml signoff/active_switch.toml
+CONFIGS := signoff/renflux.toml signoff/active_switch.toml signoff/power_pmos.toml signoff/combiner.toml
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -17,15 +17,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) script
 
 netlist: $(NETLISTS)
 
-# Draw the active switch from its Magic script
-build/layout/active_switch.gds: $(wildcard layout/*.tcl)
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/active_switch.tcl > magic.log 2>&1
-	test -s $@ || { echo "layout: no GDS written, see build/layout/magic.log" >&2; exit 1; }
-	@echo "layout: active_switch -> $@"
+# Draw each cell from its Magic script, in a folder of its own, because
+# every run writes the generated device cells where it starts
+DRAWN := active_switch power_pmos combiner
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+build/layout/active_switch.gds: layout/comparator_core.tcl layout/trim_array.tcl layout/switch_output.tcl
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1
+	test -s build/layout/$*/$*.gds || { echo "layout: no GDS written for $*, see build/layout/$*/magic.log" >&2; exit 1; }
+	cp build/layout/$*/$*.gds $@
+	@echo "layout: $* -> $@"
 
-layout: build/layout/active_switch.gds
+layout: $(LAYOUTS)
 
 # Draw the layout picture for the documents
 layout-png: layout

@@ -58,7 +58,7 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 
 .control
 set num_threads=1
-save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
+save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n) v(xdut.xcore.vdc1) v(xdut.xcore.vdc2)
 
 * Integrate with Gear at tight tolerances. Trapezoidal steps rang at the
 * turn-off edge, and at the default tolerances the solver could land the
@@ -70,7 +70,7 @@ option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
 tran 1u 41.67m 0 10u uic
 set wr_singlescale
 set wr_vecnames
-wrdata efficiency.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
+wrdata efficiency.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n) v(xdut.xcore.vdc1) v(xdut.xcore.vdc2)
 
 * Report the analysis time for the CPU table
 rusage time

@@ -23,11 +23,12 @@ def main(argv=None):
             data = read_wrdata(args.data, ["i(vddc)"])
             figures = rectifier.quiescent(data, freq, args.settle)
         else:
-            data = read_wrdata(args.data, rectifier.VECTORS)
             rrec, crec = spice_number(args.rrec), spice_number(args.crec)
             if args.bench == "efficiency":
-                figures = rectifier.efficiency(data, rrec, crec, freq, args.settle)
+                data = read_wrdata(args.data, rectifier.EFFICIENCY_VECTORS)
+                figures = rectifier.efficiency(data, rrec, crec, freq, args.settle, excess=True)
             else:
+                data = read_wrdata(args.data, rectifier.VECTORS)
                 figures = rectifier.startup(data, rrec, crec, freq)
         print_figures(figures)
     except MeasureError as error:

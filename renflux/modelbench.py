@@ -125,12 +125,12 @@ def path_deck(header, netlist):
               "Rdc2 VDC2 VREC 100meg", "",
               "* phase 1 on, phase 2 off, each through 1 kOhm",
               "Vp1 P1F 0 dc 0", "Rp1 P1F P1B 1k", "Rp2 P2B VREC 1k", "",
-              "Xpmos VIP VIN VDC1 VDC2 power_pmos", "Xcomb VDC1 VDC2 VREC P1B P2B combiner", "",
+              "Xpmos VIP VIN VDC1 VDC2 0 power_pmos", "Xcomb VDC1 VDC2 VREC P1B P2B 0 combiner", "",
               "* gate charge of one phase: pair held at the supply, its gates driven",
               "Vsupg SUPG 0 dc 1.3", "Rsupg1 SUPG VDC1G 1", "Rsupg2 SUPG VRECG 1", "Rdc2g VDC2G SUPG 100meg",
               "Vgate GATEF 0 pwl(0 1.3 10u 1.3 10.1u 0 30u 0 30.1u 1.3 60u 1.3)", "Rgate GATEF P1BG 1k",
               "Rp2g P2BG SUPG 1k",
-              "Xcombg VDC1G VDC2G VRECG P1BG P2BG combiner", "",
+              "Xcombg VDC1G VDC2G VRECG P1BG P2BG 0 combiner", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     supplies = SUPPLIES
     for index, current in enumerate(PATH_CURRENTS):

@@ -21,6 +21,11 @@ SWITCHES = (("v(vin)", "v(gate1)", "i(vsense_n)"),
 
 VECTORS = ["v(vip)", "v(vin)", "v(vrec)", "v(gate1)", "v(gate2)", "i(vsense_p)", "i(vsense_n)"]
 
+# The outputs of the input pfets, inside the top level, which the efficiency
+# testbench also writes so that their rise above VREC can be read
+OUTPUTS = ["v(xdut.xcore.vdc1)", "v(xdut.xcore.vdc2)"]
+EFFICIENCY_VECTORS = VECTORS + OUTPUTS
+
 
 def switch_currents(data, switch):
     """Forward and reverse current of one switch, zero outside its drain window."""
@@ -70,6 +75,16 @@ def reverse_pct(data, switch, start, stop):
     return 100.0 * charge / forward_charge(data, switch, forward, start, stop)
 
 
+def input_excess_mv(data, start, stop):
+    """Highest rise of VIP, VIN, VDC1 or VDC2 above VREC in [start, stop], in mV."""
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    highest = np.max([data[name] for name in ["v(vip)", "v(vin)"] + OUTPUTS], axis=0)
+    return 1e3 * float(np.max(highest[inside] - data["v(vrec)"][inside]))
+
+
 def power_figures(data, rrec, crec, start, stop):
     """PCE and VCE in percent over [start, stop)."""
     time = data["time"]
@@ -89,8 +104,12 @@ def power_figures(data, rrec, crec, start, stop):
     return 100.0 * output_power / input_power, vce
 
 
-def efficiency(data, rrec, crec, freq, settle_cycles):
-    """Figures of the efficiency testbench, as (name, value) pairs in print order."""
+def efficiency(data, rrec, crec, freq, settle_cycles, excess=False):
+    """Figures of the efficiency testbench, as (name, value) pairs in print order.
+
+    With excess, the rise of the inputs and pfet outputs above VREC is added,
+    which needs OUTPUTS in data.
+    """
     count = whole_cycles(data["time"], freq, PHASE_DEG) - settle_cycles
     if count < 1:
         raise MeasureError("the run holds no whole cycle after settling")
@@ -105,6 +124,8 @@ def efficiency(data, rrec, crec, freq, settle_cycles):
     for switch in range(2):
         for cycle in cycles:
             figures.append(("gate_pulses", gate_pulses(data, switch, *cycle)))
+    if excess:
+        figures.append(("input_excess_mv", input_excess_mv(data, start, stop)))
     return figures
 
 

@@ -7,8 +7,8 @@
 + TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 GATE1 GATE2
 
 * power path
-Xpower VIPP VINP VDC1 VDC2 power_pmos
-Xcombiner VDC1C VDC2C VRECC P1B P2B combiner
+Xpower VIPP VINP VDC1 VDC2 VSS power_pmos
+Xcombiner VDC1C VDC2C VRECC P1B P2B VSS combiner
 
 * active switches (1 on VIN, 2 on VIP)
 Xswitch1 VINS VSS VDDC TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 GATE1 active_switch

@@ -44,6 +44,8 @@ def synthetic(cycles=5, amplitude=1.3, peak=300e-6, vrec=1.25, reverse=(0.0, 0.0
     data["i(vsense_p)"] = current
     data["i(vsense_n)"] = -current
     data["v(vrec)"] = np.full_like(time, vrec)
+    for name in rectifier.OUTPUTS:
+        data[name] = np.full_like(time, vrec)
     for switch, count in enumerate(pulses):
         start = 0.1 if switch == 0 else 0.6
         gate = np.zeros_like(time)
@@ -68,7 +70,7 @@ def dense_input_power(amplitude=1.3, peak=300e-6):
 
 
 def write_wrdata(path, data):
-    names = ["time"] + rectifier.VECTORS
+    names = ["time"] + rectifier.EFFICIENCY_VECTORS
     table = np.column_stack([data[name] for name in names])
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -162,6 +164,66 @@ def test_gated_share_of_forward_charge():
         assert figures["gated_share_pct"] == pytest.approx(50.0, abs=0.5)
 
 
+def bump(data, name, height, centre, width=20e-6):
+    """Add a flat-topped rise of the given height at centre to one node."""
+    shape = np.clip(2 - np.abs(data["time"] - centre) / width, 0.0, 1.0)
+    data[name] = data[name] + height * shape
+
+
+def test_input_excess_of_each_node():
+    print("rise above VREC read on each input and pfet output")
+    start, stop = rectifier.cycle_bounds(FREQ, 2, 3, rectifier.PHASE_DEG)[0][0], \
+        rectifier.cycle_bounds(FREQ, 4, 1, rectifier.PHASE_DEG)[0][1]
+    # Each input is bumped at its own peak, where it stands at VREC.
+    centres = {"v(vip)": 3.25, "v(vin)": 3.75, rectifier.OUTPUTS[0]: 3.4, rectifier.OUTPUTS[1]: 3.9}
+    for name, centre in centres.items():
+        data = synthetic()
+        # The inputs of the ideal bridge peak at 1.3 V against VREC 1.25 V.
+        data["v(vip)"] = np.minimum(data["v(vip)"], 1.25)
+        data["v(vin)"] = np.minimum(data["v(vin)"], 1.25)
+        bump(data, name, 0.12, centre * PERIOD)
+        assert rectifier.input_excess_mv(data, start, stop) == pytest.approx(120.0, abs=1.0)
+        # A bump outside the measured cycles is not counted.
+        quiet = synthetic()
+        quiet["v(vip)"] = np.minimum(quiet["v(vip)"], 1.25)
+        quiet["v(vin)"] = np.minimum(quiet["v(vin)"], 1.25)
+        bump(quiet, name, 0.3, 1.0 * PERIOD)
+        assert rectifier.input_excess_mv(quiet, start, stop) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_input_excess_worst_in_both_orders():
+    print("highest excess picked with either output higher, and a dip below VREC read as negative")
+    start, stop = rectifier.cycle_bounds(FREQ, 2, 3, rectifier.PHASE_DEG)[0][0], \
+        rectifier.cycle_bounds(FREQ, 4, 1, rectifier.PHASE_DEG)[0][1]
+    for first, second in ((0.05, 0.09), (0.09, 0.05)):
+        data = synthetic()
+        data["v(vip)"] = np.minimum(data["v(vip)"], 1.2)
+        data["v(vin)"] = np.minimum(data["v(vin)"], 1.2)
+        for name in rectifier.OUTPUTS:
+            data[name] = data[name] - 0.1
+        bump(data, rectifier.OUTPUTS[0], first + 0.1, 2.6 * PERIOD)
+        bump(data, rectifier.OUTPUTS[1], second + 0.1, 3.9 * PERIOD)
+        assert rectifier.input_excess_mv(data, start, stop) == pytest.approx(90.0, abs=1.0)
+    data = synthetic()
+    for name in ["v(vip)", "v(vin)"] + rectifier.OUTPUTS:
+        data[name] = np.minimum(data[name], 1.25) - 0.02
+    assert rectifier.input_excess_mv(data, start, stop) == pytest.approx(-20.0, abs=0.1)
+
+
+def test_efficiency_prints_excess_only_when_asked():
+    print("excess figure added by the efficiency testbench, and a missing output fails")
+    data = synthetic()
+    bump(data, rectifier.OUTPUTS[1], 0.07, 3.4 * PERIOD)
+    plain = [name for name, _ in rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2)]
+    assert "input_excess_mv" not in plain
+    figures = dict(rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, excess=True))
+    # The synthetic inputs peak 50 mV above VREC, under the 70 mV bump.
+    assert figures["input_excess_mv"] == pytest.approx(70.0, abs=1.0)
+    del data[rectifier.OUTPUTS[0]]
+    with pytest.raises(KeyError):
+        rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, excess=True)
+
+
 def test_no_forward_charge_fails():
     print("a switch with no forward charge gives no figure")
     data = synthetic()
@@ -214,6 +276,7 @@ def test_measure_command_end_to_end(tmp_path, capsys):
     printed = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
     assert printed[0].startswith("pce_pct = ")
     assert sum(line.startswith("gate_pulses = 1") for line in printed) == 6
+    assert printed[-1].startswith("input_excess_mv = ")
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
@@ -226,3 +289,11 @@ def test_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(path, rectifier.VECTORS)
     assert measure.main(["quiescent", str(path)]) == 1
+    # A file written before the pfet outputs were saved lacks them.
+    data = synthetic()
+    names = ["time"] + rectifier.VECTORS
+    path = tmp_path / "no_outputs.dat"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([data[name] for name in names]), fmt="%.9e")
+    assert measure.main(["efficiency", str(path), "--rrec", "12k"]) == 1

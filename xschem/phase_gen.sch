@@ -12,19 +12,20 @@ C {opin.sym} -600 -40 0 0 {name=p5 lab=P1B}
 C {opin.sym} -600 0 0 0 {name=p6 lab=P2B}
 T {Phase generator} -600 -320 0 0 0.4 0.4 {}
 T {Input stages} -200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI1 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPI1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=VIN}
-T {8 u long: crowbar on the slow input crossing stays
-in weak inversion (nA), trip near 0.35 VDD} 60 -20 0 0 0.2 0.2 {}
+T {lvt 4/2 u against two 8 u nfets: trip at 0.58 to 0.73 VDD, so a phase
+engages before the rising input can pass VREC; the stack keeps the crowbar
+on the slow input crossing under 0.5 uA} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNI1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l11 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 20 180 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 180 0 1 {name=l12 sig_type=std_logic lab=NI1}
 C {lab_pin.sym} 20 150 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 150 0 0 {name=l14 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=MPI2 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 350 0 0 {name=MPI2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 380 0 1 {name=l15 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 20 320 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 350 0 1 {name=l17 sig_type=std_logic lab=VDD}
@@ -32,9 +33,20 @@ C {lab_pin.sym} -20 350 0 0 {name=l18 sig_type=std_logic lab=VIP}
 T {Same stage on VIP} 60 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNI2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 20 530 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 530 0 1 {name=l20 sig_type=std_logic lab=NI2}
 C {lab_pin.sym} 20 500 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 500 0 0 {name=l22 sig_type=std_logic lab=VIP}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MNJ1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 120 0 1 {name=l500 sig_type=std_logic lab=NI1}
+C {lab_pin.sym} 320 180 0 1 {name=l501 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 150 0 1 {name=l502 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 150 0 0 {name=l503 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNJ2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l510 sig_type=std_logic lab=NI2}
+C {lab_pin.sym} 320 530 0 1 {name=l511 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 500 0 1 {name=l512 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 500 0 0 {name=l513 sig_type=std_logic lab=VIP}
+T {Lower half of the input stack} 360 130 0 0 0.2 0.2 {}
 T {Cross-coupled NANDs} 700 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPA1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l23 sig_type=std_logic lab=N1}
@@ -96,32 +108,6 @@ C {lab_pin.sym} 420 1270 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 1300 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 1300 0 0 {name=l66 sig_type=std_logic lab=A1}
 T {Fast pull-up: the turn-off edge is not delayed} 460 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1450 0 0 {name=MND10 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1420 0 1 {name=l67 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 420 1480 0 1 {name=l68 sig_type=std_logic lab=DS10}
-C {lab_pin.sym} 420 1450 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 1450 0 0 {name=l70 sig_type=std_logic lab=A1}
-T {4 x 8 u lvt in series: about 0.9 uA discharge
-current sets the non-overlap, lvt keeps the slow corner in range} 460 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1570 0 0 {name=MND11 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1540 0 1 {name=l71 sig_type=std_logic lab=DS10}
-C {lab_pin.sym} 420 1600 0 1 {name=l72 sig_type=std_logic lab=DS11}
-C {lab_pin.sym} 420 1570 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 1570 0 0 {name=l74 sig_type=std_logic lab=A1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1690 0 0 {name=MND12 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1660 0 1 {name=l75 sig_type=std_logic lab=DS11}
-C {lab_pin.sym} 420 1720 0 1 {name=l76 sig_type=std_logic lab=DS12}
-C {lab_pin.sym} 420 1690 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 1690 0 0 {name=l78 sig_type=std_logic lab=A1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1810 0 0 {name=MND13 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1780 0 1 {name=l79 sig_type=std_logic lab=DS12}
-C {lab_pin.sym} 420 1840 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1810 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 1810 0 0 {name=l82 sig_type=std_logic lab=A1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1550 0 0 {name=CD1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 1520 0 1 {name=l83 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 900 1580 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {21 x 21 u MIM, about 0.9 pF: delay capacitor} 940 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1300 0 0 {name=MPC1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1330 0 1 {name=l85 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1320 1270 0 1 {name=l86 sig_type=std_logic lab=VDD}
@@ -134,11 +120,11 @@ C {lab_pin.sym} 1320 1480 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 1450 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 1450 0 0 {name=l92 sig_type=std_logic lab=D1}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=MPO1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1330 0 1 {name=l93 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1820 1330 0 1 {name=l93 sig_type=std_logic lab=PU1}
 C {lab_pin.sym} 1820 1270 0 1 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 1300 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 1300 0 0 {name=l96 sig_type=std_logic lab=C1}
-T {Drives about 1.1 pF of combiner gates in a few ns} 1860 1280 0 0 0.2 0.2 {}
+T {Strong pull-up into the edge resistor} 1860 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1450 0 0 {name=MNO1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1420 0 1 {name=l97 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 1820 1480 0 1 {name=l98 sig_type=std_logic lab=VSS}
@@ -161,29 +147,6 @@ C {lab_pin.sym} 420 2330 0 1 {name=l109 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 2270 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 2300 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 2300 0 0 {name=l112 sig_type=std_logic lab=A2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2450 0 0 {name=MND20 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2420 0 1 {name=l113 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 420 2480 0 1 {name=l114 sig_type=std_logic lab=DS20}
-C {lab_pin.sym} 420 2450 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 2450 0 0 {name=l116 sig_type=std_logic lab=A2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2570 0 0 {name=MND21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2540 0 1 {name=l117 sig_type=std_logic lab=DS20}
-C {lab_pin.sym} 420 2600 0 1 {name=l118 sig_type=std_logic lab=DS21}
-C {lab_pin.sym} 420 2570 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 2570 0 0 {name=l120 sig_type=std_logic lab=A2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2690 0 0 {name=MND22 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2660 0 1 {name=l121 sig_type=std_logic lab=DS21}
-C {lab_pin.sym} 420 2720 0 1 {name=l122 sig_type=std_logic lab=DS22}
-C {lab_pin.sym} 420 2690 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 2690 0 0 {name=l124 sig_type=std_logic lab=A2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2810 0 0 {name=MND23 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2780 0 1 {name=l125 sig_type=std_logic lab=DS22}
-C {lab_pin.sym} 420 2840 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2810 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 2810 0 0 {name=l128 sig_type=std_logic lab=A2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2550 0 0 {name=CD2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 2520 0 1 {name=l129 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 900 2580 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 2300 0 0 {name=MPC2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 2330 0 1 {name=l131 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 1320 2270 0 1 {name=l132 sig_type=std_logic lab=VDD}
@@ -195,7 +158,7 @@ C {lab_pin.sym} 1320 2480 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 2450 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2450 0 0 {name=l138 sig_type=std_logic lab=D2}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2300 0 0 {name=MPO2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2330 0 1 {name=l139 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 1820 2330 0 1 {name=l139 sig_type=std_logic lab=PU2}
 C {lab_pin.sym} 1820 2270 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2300 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2300 0 0 {name=l142 sig_type=std_logic lab=C2}
@@ -245,30 +208,6 @@ C {capa.sym} 420 3460 0 0 {name=Cw_d2 m=1 value=3f footprint=1206 device="wire c
 C {lab_pin.sym} 420 3430 0 1 {name=l418 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 3490 0 1 {name=l419 sig_type=std_logic lab=VSS}
 T {D2: to the delay capacitor} 480 3450 0 0 0.15 0.15 {}
-C {capa.sym} 840 3460 0 0 {name=Cw_ds10 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 3430 0 1 {name=l420 sig_type=std_logic lab=DS10}
-C {lab_pin.sym} 840 3490 0 1 {name=l421 sig_type=std_logic lab=VSS}
-T {DS10: local} 900 3450 0 0 0.15 0.15 {}
-C {capa.sym} 1260 3460 0 0 {name=Cw_ds11 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 3430 0 1 {name=l422 sig_type=std_logic lab=DS11}
-C {lab_pin.sym} 1260 3490 0 1 {name=l423 sig_type=std_logic lab=VSS}
-T {DS11: local} 1320 3450 0 0 0.15 0.15 {}
-C {capa.sym} 1680 3460 0 0 {name=Cw_ds12 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1680 3430 0 1 {name=l424 sig_type=std_logic lab=DS12}
-C {lab_pin.sym} 1680 3490 0 1 {name=l425 sig_type=std_logic lab=VSS}
-T {DS12: local} 1740 3450 0 0 0.15 0.15 {}
-C {capa.sym} 2100 3460 0 0 {name=Cw_ds20 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2100 3430 0 1 {name=l426 sig_type=std_logic lab=DS20}
-C {lab_pin.sym} 2100 3490 0 1 {name=l427 sig_type=std_logic lab=VSS}
-T {DS20: local} 2160 3450 0 0 0.15 0.15 {}
-C {capa.sym} 2520 3460 0 0 {name=Cw_ds21 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2520 3430 0 1 {name=l428 sig_type=std_logic lab=DS21}
-C {lab_pin.sym} 2520 3490 0 1 {name=l429 sig_type=std_logic lab=VSS}
-T {DS21: local} 2580 3450 0 0 0.15 0.15 {}
-C {capa.sym} 2940 3460 0 0 {name=Cw_ds22 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2940 3430 0 1 {name=l430 sig_type=std_logic lab=DS22}
-C {lab_pin.sym} 2940 3490 0 1 {name=l431 sig_type=std_logic lab=VSS}
-T {DS22: local} 3000 3450 0 0 0.15 0.15 {}
 C {capa.sym} 0 3620 0 0 {name=Cw_c1 m=1 value=2f footprint=1206 device="wire capacitance"}
 C {lab_pin.sym} 0 3590 0 1 {name=l432 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 0 3650 0 1 {name=l433 sig_type=std_logic lab=VSS}
@@ -277,3 +216,46 @@ C {capa.sym} 420 3620 0 0 {name=Cw_c2 m=1 value=2f footprint=1206 device="wire c
 C {lab_pin.sym} 420 3590 0 1 {name=l434 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 420 3650 0 1 {name=l435 sig_type=std_logic lab=VSS}
 T {C2: local} 480 3610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1450 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1420 0 1 {name=l600 sig_type=std_logic lab=DS1}
+C {lab_pin.sym} 420 1480 0 1 {name=l601 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1450 0 1 {name=l602 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1450 0 0 {name=l603 sig_type=std_logic lab=A1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 1600 0 0 {name=RD1 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1570 0 1 {name=l604 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 700 1630 0 1 {name=l605 sig_type=std_logic lab=DS1}
+C {lab_pin.sym} 680 1600 0 0 {name=l606 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1550 0 0 {name=CD1 L=10 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1520 0 1 {name=l607 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1580 0 1 {name=l608 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1550 0 1 {name=l609 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 1550 0 0 {name=l610 sig_type=std_logic lab=D1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1450 0 0 {name=RE1 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 1420 0 1 {name=l611 sig_type=std_logic lab=PU1}
+C {lab_pin.sym} 1700 1480 0 1 {name=l612 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 1680 1450 0 0 {name=l613 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2450 0 0 {name=MND2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2420 0 1 {name=l620 sig_type=std_logic lab=DS2}
+C {lab_pin.sym} 420 2480 0 1 {name=l621 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2450 0 1 {name=l622 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 2450 0 0 {name=l623 sig_type=std_logic lab=A2}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2600 0 0 {name=RD2 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 2570 0 1 {name=l624 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 700 2630 0 1 {name=l625 sig_type=std_logic lab=DS2}
+C {lab_pin.sym} 680 2600 0 0 {name=l626 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2550 0 0 {name=CD2 L=10 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2520 0 1 {name=l627 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 2580 0 1 {name=l628 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 2550 0 1 {name=l629 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 2550 0 0 {name=l630 sig_type=std_logic lab=D2}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2450 0 0 {name=RE2 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 2420 0 1 {name=l631 sig_type=std_logic lab=PU2}
+C {lab_pin.sym} 1700 2480 0 1 {name=l632 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 1680 2450 0 0 {name=l633 sig_type=std_logic lab=VSS}
+T {Delay: 220 kOhm into about 5 pF sets the non-overlap at 0.6 to 3.2 us,
+with little change over supply because no device current sets it} 460 1430 0 0 0.2 0.2 {}
+T {Accumulation capacitor, gate on D1 and the well on VSS:
+about 5 pF, flat over the whole swing of D1} 960 1530 0 0 0.2 0.2 {}
+T {Edge resistor, about 220 kOhm into 2 pF of combiner gates:
+a 0.5 us turn-off edge, so the pair drains its channel charge
+into VREC while it still conducts} 1760 1430 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ rdc2 vdc2 0 1meg
 xpg vip vin vrec 0 p1b p2b phase_gen
 
 * ammeter from the combiner into VREC
-xcomb vdc1 vdc2 vrecc p1b p2b combiner
+xcomb vdc1 vdc2 vrecc p1b p2b 0 combiner
 vam vrecc vrec 0
 
 .control

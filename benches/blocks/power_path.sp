@@ -25,8 +25,8 @@ rp1 p1_src p1b 10k
 vp2 p2_src 0 'vrec'
 rp2 p2_src p2b 10k
 
-xpmos vip vin vdc1 vdc2 power_pmos
-xcomb vdc1 vdc2 vrec p1b p2b combiner
+xpmos vip vin vdc1 vdc2 0 power_pmos
+xcomb vdc1 vdc2 vrec p1b p2b 0 combiner
 
 * idle pair check: own copy, P1B high, VDC1 forced to 0 V then VREC + 0.3 V
 vrec2 vrec2 0 'vrec'
@@ -34,7 +34,7 @@ vidle idle_src 0 pwl(0 0 100u 0 110u 'vrec+0.3')
 ridle idle_src vdc1i 100
 vp1i p1i 0 'vrec'
 vp2i p2i 0 'vrec'
-xcombi vdc1i vdc2i vrec2 p1i p2i combiner
+xcombi vdc1i vdc2i vrec2 p1i p2i 0 combiner
 rvdc2i vdc2i 0 1meg
 
 .control
