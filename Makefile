@@ -3,12 +3,12 @@
 CELLS := power_pmos combiner active_switch phase_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/renflux.toml
-CONFIGS := signoff/renflux.toml signoff/active_switch.toml signoff/power_pmos.toml signoff/combiner.toml
+CONFIGS := signoff/renflux.toml signoff/active_switch.toml signoff/power_pmos.toml signoff/combiner.toml signoff/phase_gen.toml
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png unit signoff test typical trim-typical records crossings mismatch noise minimum sweeps clean
+.PHONY: all netlist layout layout-png unit signoff test typical trim-typical records crossings mismatch noise minimum below sweeps clean
 all: netlist
 
 # Netlist xschem cells (hierarchical cells carry their children)
@@ -19,18 +19,25 @@ netlist: $(NETLISTS)
 
 # Draw each cell from its Magic script, in a folder of its own, because
 # every run writes the generated device cells where it starts
-DRAWN := active_switch power_pmos combiner
+DRAWN := active_switch power_pmos combiner phase_gen
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 build/layout/active_switch.gds: layout/comparator_core.tcl layout/trim_array.tcl layout/switch_output.tcl
 build/layout/%.gds: layout/%.tcl
-	rm -rf build/layout/$* $@
+	rm -rf build/layout/$* $@ build/merged/$*.spice
 	mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1
 	test -s build/layout/$*/$*.gds || { echo "layout: no GDS written for $*, see build/layout/$*/magic.log" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@
 	@echo "layout: $* -> $@"
 
-layout: $(LAYOUTS)
+# Merge the fingers of the drawn power devices, so that the whole-circuit
+# testbenches evaluate each as one device
+MERGED := power_pmos combiner phase_gen
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice renflux/fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m renflux.fingers build/extracted/$*.spice $@
+
+layout: $(LAYOUTS) $(MERGED:%=build/merged/%.spice)
 
 # Draw the layout picture for the documents
 layout-png: layout
@@ -74,6 +81,10 @@ noise: netlist
 # transistor points, and draw the datasheet's plots
 sweeps: netlist layout
 	scripts/sweeps.sh
+
+# Run the precharged rectifier at reduced Ip, below the supply range
+below: netlist layout
+	scripts/below_range.sh
 
 # Find the least transducer current at which the switches still close
 minimum: netlist layout

@@ -9,6 +9,8 @@ Renflux efficiency at a precharged output
 .param rrec=12k
 .param freq=120
 .param ipeak=300u
+.param cycles=5
+.csparam last={cycles/freq}
 
 * Precharge Crec to 95% of the lossless output of the transducer, because the
 * output settles with a time constant of tens of cycles.
@@ -66,8 +68,8 @@ save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n) v(xdut.xcor
 * a false second gate pulse.
 option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
 
-* Run two cycles to settle and three to measure.
-tran 1u 41.67m 0 10u uic
+* Run the given number of cycles, two of them to settle.
+tran 1u $&last 0 10u uic
 set wr_singlescale
 set wr_vecnames
 wrdata efficiency.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n) v(xdut.xcore.vdc1) v(xdut.xcore.vdc2)

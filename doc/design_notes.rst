@@ -266,3 +266,102 @@ the stop time to six digits. The post now strips the fraction, the deck adds
 50 us to its stop time, and the summary (renflux/minimum.py) reads every
 waveform itself, so the recorded table covers cycles 57 to 59 of those five
 runs.
+
+Combiner turn-off kick on the floating transducer
+-------------------------------------------------
+
+When P1B rose in a few nanoseconds, the channel charge of the combiner pair
+and the coupling from each gate into its own well (then VDC1 and VDC2) were
+pushed into VDC1, and through the conducting input pfet into both floating
+transducer pins: VDC1, VIP and VIN stood 0.25 to 0.41 V above VREC at every
+corner. Two changes cure it. All four combiner wells now sit on VREC, so the
+gate-to-well coupling lands on the stiff output, and P1B and P2B rise through
+a poly resistor into the combiner's gates, so that the pair drains its
+channel charge into VREC while it still conducts. Neither change alone was
+enough: the wells on VREC with a fast edge left 0.19 to 0.35 V, and a 5 us
+edge with the wells on VDC1 left 0.1 to 0.15 V at slow.
+
+Phases engaged after the rising input passed VREC
+-------------------------------------------------
+
+The input stages tripped near 0.35 VDD (0.25 V at ss and 0 C), so a phase
+engaged only when the falling input had nearly reached VSS. By then the
+rising input and its pfet output stood up to 0.21 V above VREC at slow. The
+input stages are now an lvt pfet against two stacked nfets, which trip at
+0.58 to 0.73 VDD, so the new phase engages before the rising input reaches
+VREC.
+
+A weak pull-up made the turn-off edge depend on the supply
+----------------------------------------------------------
+
+A 0.42/2 um pfet as the slow pull-up gave a turn-off edge of 0.44 us at ff
+and 1.6 V but 55 us at ss and 0.9 V, where the phases then overlapped by
+18 us in the block testbench. The edge is now set by a poly resistor in
+series with a strong pull-up, which gives about 1 us at every corner and
+supply.
+
+Starved delay chain spread over corners
+---------------------------------------
+
+With the RC turn-off edge, the starved lvt discharge of the non-overlap delay
+gave 0.29 us at ff and 1.6 V and 4.9 us at ss and 0.9 V, outside the 0.3 to
+5 us row at one end and at its edge at the other. The delay now discharges a
+pfet accumulation capacitor through a poly resistor, so the same kit resistor
+sets both the edge and the delay.
+
+Power pfet and combiner drops at the slow corner
+------------------------------------------------
+
+The first drawn cells met their own rows at tt but not at ss and 0 C: the
+input pfet dropped 13.9 mV against 12 mV with 0.9 V of gate drive, and the
+combiner pair 39.9 mV against 30 mV at 1.0 V. The pfets were widened from 30
+to 48 fingers of 20 um and the combiner switches from 16 to 28.
+
+Extracted fingers slowed every whole-circuit run
+------------------------------------------------
+
+Magic lists each finger of a drawn device as a transistor of its own, so the
+drawn power pfets and combiner switches added 208 transistors, and an
+efficiency run took about 2.7 times as long as with their schematics. The
+whole-circuit configuration now simulates a netlist in which renflux.fingers
+merges the fingers of each device into one instance with its total width,
+finger count and summed diffusion, keeping every extracted capacitor; signoff
+checks that netlist against the schematic.
+
+Experiments outside signoff without its compatibility mode
+----------------------------------------------------------
+
+Design experiments run with ngspice in a scratch folder lacked signoff's
+.spiceinit, which sets ngbehavior=hsa. With the drawn phase generator they
+gave 65 mV of rise above VREC at slow and 9 kOhm where the signoff run gave
+126 mV. Every later experiment ran with that .spiceinit. The edge resistor
+was doubled to 472 um (a 1 us edge), which brought the slow case to 58 mV,
+and the delay resistor lengthened to 330 um to keep the non-overlap above
+0.3 us.
+
+KLU on the precharged efficiency testbench
+------------------------------------------
+
+With the KLU solver the efficiency testbench stopped 50 ns into its run with
+"Timestep too small", at the step from the precharged Crec into the unpowered
+control. KLU is kept for the start-up testbench, which starts from an empty
+output, and the efficiency testbench keeps the sparse solver.
+
+Model fault refused by the merged extraction
+--------------------------------------------
+
+The combiner fault, once a width slip in the schematic, no longer reached the
+whole-circuit runs after the combiner was drawn, and a width typed wrong in
+the layout script alone broke the match between layout and schematic, so
+the merged netlist was refused and the run failed instead of missing a row.
+The fault now enters the combiner's finger count as 2 instead of 28 in the
+schematic and the layout script alike.
+
+Looser tolerances for the start-up testbench
+--------------------------------------------
+
+The start-up testbench was tried at reltol 3e-4 or 1e-3 with trtol 7 and
+the default vntol and abstol, which cut its Newton iterations by a quarter to
+a third. Over 20 cycles at tt and 12 kOhm two of these settings showed a
+second gate pulse in one of the last five cycles, the numerical fault met
+before, so the tolerances were kept.

@@ -26,7 +26,7 @@ def main(argv=None):
             rrec, crec = spice_number(args.rrec), spice_number(args.crec)
             if args.bench == "efficiency":
                 data = read_wrdata(args.data, rectifier.EFFICIENCY_VECTORS)
-                figures = rectifier.efficiency(data, rrec, crec, freq, args.settle, excess=True)
+                figures = rectifier.efficiency(data, rrec, crec, freq, args.settle, outputs=True)
             else:
                 data = read_wrdata(args.data, rectifier.VECTORS)
                 figures = rectifier.startup(data, rrec, crec, freq)

@@ -104,11 +104,11 @@ def power_figures(data, rrec, crec, start, stop):
     return 100.0 * output_power / input_power, vce
 
 
-def efficiency(data, rrec, crec, freq, settle_cycles, excess=False):
+def efficiency(data, rrec, crec, freq, settle_cycles, outputs=False):
     """Figures of the efficiency testbench, as (name, value) pairs in print order.
 
-    With excess, the rise of the inputs and pfet outputs above VREC is added,
-    which needs OUTPUTS in data.
+    With outputs, the mean output and the rise of the inputs and pfet
+    outputs above VREC are added, which needs OUTPUTS in data.
     """
     count = whole_cycles(data["time"], freq, PHASE_DEG) - settle_cycles
     if count < 1:
@@ -124,7 +124,8 @@ def efficiency(data, rrec, crec, freq, settle_cycles, excess=False):
     for switch in range(2):
         for cycle in cycles:
             figures.append(("gate_pulses", gate_pulses(data, switch, *cycle)))
-    if excess:
+    if outputs:
+        figures.append(("vrec_v", mean(data["time"], data["v(vrec)"], start, stop)))
         figures.append(("input_excess_mv", input_excess_mv(data, start, stop)))
     return figures
 

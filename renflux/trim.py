@@ -41,6 +41,11 @@ HOLD_S = 150e-6
 CLEAR_V = 8e-3
 RAMP_V_PER_S = 20.0
 
+# Below the expected trip point less its margin, the drain rises ten times
+# faster, because only the crossing itself needs the slow ramp. A gate that
+# opens on the fast part is read again on a slow ramp from the step.
+FAST_RAMP_V_PER_S = 200.0
+
 # Limit the time step to 2 us, so 40 uV of ramp. Reads then land within about
 # 30 uV of those at 0.2 us, and within 0.1 mV at codes 0 and 15, where the
 # switch current makes the drain jump as the gate falls.
@@ -83,6 +88,10 @@ class StillClosed(MeasureError):
     """The ramp ended before the gate opened."""
 
 
+class OpenedEarly(MeasureError):
+    """The gate opened on the fast part of the ramp."""
+
+
 def falling_edges(time, values, level, start, stop):
     """Times in [start, stop] at which values fall through level, interpolated between samples."""
     above = np.asarray(values) - level
@@ -96,8 +105,11 @@ def falling_edges(time, values, level, start, stop):
     return edges
 
 
-def trip_point(data, drain, gate, step_time, ramp_start):
-    """Drain voltage at the one falling edge of the gate during the ramp."""
+def trip_point(data, drain, gate, step_time, ramp_start, slow_start=None):
+    """Drain voltage at the one falling edge of the gate during the ramp.
+
+    The ramp is slow from slow_start on, and an edge before it is refused.
+    """
     time = data["time"]
     level = 0.5 * data["v(vrec)"]
     gate_values = data[f"v({gate})"]
@@ -123,10 +135,13 @@ def trip_point(data, drain, gate, step_time, ramp_start):
         raise MeasureError(f"{gate} has no falling edge during the ramp")
     if len(edges) > 1:
         raise MeasureError(f"{gate} has {len(edges)} falling edges during the ramp")
-    return float(np.interp(edges[0], time, data[f"v({drain})"]))
+    trip = float(np.interp(edges[0], time, data[f"v({drain})"]))
+    if slow_start is not None and edges[0] < slow_start:
+        raise OpenedEarly(f"{gate} opened on the fast part of the ramp, at {trip * 1e3:.2f} mV")
+    return trip
 
 
-def trip_from_file(path, names, step_time, ramp_start, stop):
+def trip_from_file(path, names, step_time, ramp_start, stop, slow_start=None):
     """Trip point from one read's wrdata file, which must cover the whole ramp.
 
     names holds the drain and gate vectors of the comparator read.
@@ -134,7 +149,7 @@ def trip_from_file(path, names, step_time, ramp_start, stop):
     data = read_wrdata(path, [f"v({names['drain']})", f"v({names['gate']})", "v(vrec)"])
     if data["time"][-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path}: the run stops at {data['time'][-1]:.6g} s, short of {stop:.6g} s")
-    return trip_point(data, names["drain"], names["gate"], step_time, ramp_start)
+    return trip_point(data, names["drain"], names["gate"], step_time, ramp_start, slow_start)
 
 
 def expected_trip(trips, code):
@@ -157,6 +172,11 @@ def ramp_ends(expected, margin):
 def step_level(expected):
     """Drain level of the hold, a clear forward value below the expected trip point."""
     return min(STEP_V, expected - CLEAR_V)
+
+
+def knee_level(expected, margin):
+    """Drain level at which the fast part of the ramp hands over to the slow one."""
+    return max(step_level(expected), expected - margin)
 
 
 def nearer_code(trips, lower, upper, threshold):
@@ -353,26 +373,34 @@ class Bench:
     def read(self, comparator, code, temp, vdd, expected, margin):
         """Trip point of one comparator at one code, temperature and forced VREC."""
         ends = ramp_ends(expected, margin)
+        bottom = step_level(expected)
         for attempt, top in enumerate(ends):
             try:
-                return self.ramp(comparator, code, temp, vdd, step_level(expected), top)
+                try:
+                    return self.ramp(comparator, code, temp, vdd, bottom, knee_level(expected, margin), top)
+                except OpenedEarly as error:
+                    print(f"trim: {error}, reading again on a slow ramp from the step", file=sys.stderr)
+                    return self.ramp(comparator, code, temp, vdd, bottom, bottom, top)
             except StillClosed as error:
                 if attempt == len(ends) - 1:
                     raise
                 print(f"trim: {error}, reading again up to {ends[-1] * 1e3:.1f} mV", file=sys.stderr)
 
-    def ramp(self, comparator, code, temp, vdd, bottom, top):
+    def ramp(self, comparator, code, temp, vdd, bottom, knee, top):
         names = self.comparators[comparator]
         if top <= bottom + 1e-3:
             raise MeasureError(f"ramp end {top * 1e3:.2f} mV lies below the step")
+        if not bottom <= knee < top:
+            raise MeasureError(f"ramp knee {knee * 1e3:.2f} mV lies outside the ramp")
 
-        # Arm at VREC, step down, hold closed, then ramp slowly
+        # Arm at VREC, step down, hold closed, then ramp fast to the knee and slowly on
         started = time.monotonic()
         step_time = ARM_S
         ramp_start = step_time + EDGE_S + HOLD_S
-        stop = ramp_start + (top - bottom) / RAMP_V_PER_S
+        slow_start = ramp_start + (knee - bottom) / FAST_RAMP_V_PER_S
+        stop = slow_start + (top - knee) / RAMP_V_PER_S
         drain = pwl([(0, vdd), (step_time, vdd), (step_time + EDGE_S, bottom), (ramp_start, bottom),
-                     (stop, top), (stop + 1, top)])
+                     (slow_start, knee), (stop, top), (stop + 1, top)])
         # Change temperature in the running process to keep its mismatch draw.
         # Reads at 70 C agree to every digit with a process started at 70 C.
         commands = [f"option temp={temp:g}", f"alter vrec dc = {vdd:.9g}",
@@ -395,7 +423,7 @@ class Bench:
                      "destroy all"]
         self.spice.send(commands)
 
-        trip = trip_from_file(data_file, names, step_time, ramp_start, stop)
+        trip = trip_from_file(data_file, names, step_time, ramp_start, stop, slow_start)
         print(f"trim: comparator {comparator} code {code:2d} at {temp:g} C and {vdd:g} V "
               f"trips at {trip * 1e3:+.3f} mV ({time.monotonic() - started:.1f} s)", file=sys.stderr)
         return trip

@@ -210,18 +210,25 @@ def test_input_excess_worst_in_both_orders():
     assert rectifier.input_excess_mv(data, start, stop) == pytest.approx(-20.0, abs=0.1)
 
 
-def test_efficiency_prints_excess_only_when_asked():
-    print("excess figure added by the efficiency testbench, and a missing output fails")
+def test_efficiency_prints_outputs_only_when_asked():
+    print("output and excess figures added by the efficiency testbench, and a missing output fails")
     data = synthetic()
     bump(data, rectifier.OUTPUTS[1], 0.07, 3.4 * PERIOD)
     plain = [name for name, _ in rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2)]
-    assert "input_excess_mv" not in plain
-    figures = dict(rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, excess=True))
+    assert "input_excess_mv" not in plain and "vrec_v" not in plain
+    figures = dict(rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, outputs=True))
+    assert figures["vrec_v"] == pytest.approx(1.25, rel=1e-6)
     # The synthetic inputs peak 50 mV above VREC, under the 70 mV bump.
     assert figures["input_excess_mv"] == pytest.approx(70.0, abs=1.0)
+    # A rising output reads as its mean over the measured cycles, not its end.
+    data["v(vrec)"] = 1.2 + 0.03 * data["time"] / PERIOD
+    start = rectifier.cycle_bounds(FREQ, 2, 1, rectifier.PHASE_DEG)[0][0]
+    stop = start + (rectifier.whole_cycles(data["time"], FREQ, rectifier.PHASE_DEG) - 2) * PERIOD
+    figures = dict(rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, outputs=True))
+    assert figures["vrec_v"] == pytest.approx(1.2 + 0.03 * (start + stop) / 2 / PERIOD, rel=1e-6)
     del data[rectifier.OUTPUTS[0]]
     with pytest.raises(KeyError):
-        rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, excess=True)
+        rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, outputs=True)
 
 
 def test_no_forward_charge_fails():
@@ -276,6 +283,7 @@ def test_measure_command_end_to_end(tmp_path, capsys):
     printed = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
     assert printed[0].startswith("pce_pct = ")
     assert sum(line.startswith("gate_pulses = 1") for line in printed) == 6
+    assert printed[-2].startswith("vrec_v = 1.25")
     assert printed[-1].startswith("input_excess_mv = ")
 
 

@@ -273,6 +273,57 @@ def test_step_level():
     assert trim.step_level(-14.0e-3) < trim.step_level(-9.0e-3) < -16e-3
 
 
+def test_knee_level():
+    print("the fast part stops the margin below the expected trip point, never below the step")
+    assert trim.knee_level(-0.6e-3, 3e-3) == pytest.approx(-3.6e-3)
+    assert trim.knee_level(2.0e-3, 8e-3) == pytest.approx(-6.0e-3)
+    assert trim.knee_level(-0.6e-3, 12e-3) == pytest.approx(trim.STEP_V)
+    assert trim.knee_level(-8.8e-3, 3e-3) == pytest.approx(-11.8e-3)
+
+
+def two_slope(trip_volts, knee_volts, step=0.5e-6):
+    """A read whose drain rises fast to knee_volts and slowly after, with its gate."""
+    slow_start = RAMP_START + (knee_volts - trim.STEP_V) / trim.FAST_RAMP_V_PER_S
+    stop = slow_start + (TOP - knee_volts) / trim.RAMP_V_PER_S
+    time = np.arange(0.0, stop + step / 2, step)
+    points = [(0, VREC), (STEP_TIME, VREC), (STEP_TIME + trim.EDGE_S, trim.STEP_V),
+              (RAMP_START, trim.STEP_V), (slow_start, knee_volts), (stop, TOP)]
+    drain = np.interp(time, *zip(*points))
+    opens = float(np.interp(trip_volts, drain[time >= RAMP_START], time[time >= RAMP_START]))
+    return ({"time": time, "v(vin)": drain, "v(gate1)": gate_wave(time, [STEP_TIME + 2e-6], [opens]),
+             "v(vrec)": np.full_like(time, VREC)}, slow_start)
+
+
+def test_trip_point_on_two_slopes():
+    print("a gate falling on the slow part is read, one falling on the fast part is refused")
+    data, slow_start = two_slope(1.7e-3, -2.0e-3)
+    assert trim.trip_point(data, "vin", "gate1", STEP_TIME, RAMP_START, slow_start) == \
+        pytest.approx(1.7e-3, abs=20e-6)
+    data, slow_start = two_slope(-4.5e-3, -2.0e-3)
+    with pytest.raises(trim.OpenedEarly):
+        trim.trip_point(data, "vin", "gate1", STEP_TIME, RAMP_START, slow_start)
+    # Without a fast part the same edge is read.
+    assert trim.trip_point(data, "vin", "gate1", STEP_TIME, RAMP_START) == pytest.approx(-4.5e-3, abs=0.1e-3)
+
+
+def test_read_repeats_an_early_opening_on_a_slow_ramp():
+    print("a read that opens on the fast part is repeated with no fast part")
+    calls = []
+
+    def ramp(comparator, code, temp, vdd, bottom, knee, top):
+        calls.append((bottom, knee, top))
+        if knee > bottom:
+            raise trim.OpenedEarly("gate1 opened on the fast part of the ramp")
+        return -4.5e-3
+
+    bench = object.__new__(trim.Bench)
+    bench.ramp = ramp
+    assert bench.read(1, 8, 27.0, 1.3, -0.6e-3, 3e-3) == pytest.approx(-4.5e-3)
+    assert calls[0][1] == pytest.approx(-3.6e-3) and calls[0][0] == pytest.approx(trim.STEP_V)
+    assert calls[1][0] == calls[1][1] == pytest.approx(trim.STEP_V)
+    assert calls[0][2] == calls[1][2]
+
+
 def test_expected_trip():
     print("the mid read expects the design threshold")
     assert trim.expected_trip({}, 8) == (trim.DESIGN_THRESHOLD_V, trim.MID_MARGIN_V)

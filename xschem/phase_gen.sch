@@ -167,61 +167,12 @@ C {lab_pin.sym} 1820 2420 0 1 {name=l143 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1820 2480 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 2450 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 2450 0 0 {name=l146 sig_type=std_logic lab=C2}
-T {Estimated wire loads} 0 3180 0 0 0.3 0.3 {}
-C {capa.sym} 0 3300 0 0 {name=Cw_clk m=1 value=5f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 3270 0 1 {name=l400 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 0 3330 0 1 {name=l401 sig_type=std_logic lab=VSS}
-T {CLK: input stage to the NAND, 30 um} 60 3290 0 0 0.15 0.15 {}
-C {capa.sym} 420 3300 0 0 {name=Cw_clkb m=1 value=5f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 3270 0 1 {name=l402 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 420 3330 0 1 {name=l403 sig_type=std_logic lab=VSS}
-T {CLKB: input stage to the NAND, 30 um} 480 3290 0 0 0.15 0.15 {}
-C {capa.sym} 840 3300 0 0 {name=Cw_n1 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 840 3270 0 1 {name=l404 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 840 3330 0 1 {name=l405 sig_type=std_logic lab=VSS}
-T {N1: NAND output and cross-coupling} 900 3290 0 0 0.15 0.15 {}
-C {capa.sym} 1260 3300 0 0 {name=Cw_n2 m=1 value=4f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1260 3270 0 1 {name=l406 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1260 3330 0 1 {name=l407 sig_type=std_logic lab=VSS}
-T {N2: NAND output and cross-coupling} 1320 3290 0 0 0.15 0.15 {}
-C {capa.sym} 1680 3300 0 0 {name=Cw_ns1 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 1680 3270 0 1 {name=l408 sig_type=std_logic lab=NS1}
-C {lab_pin.sym} 1680 3330 0 1 {name=l409 sig_type=std_logic lab=VSS}
-T {NS1: local} 1740 3290 0 0 0.15 0.15 {}
-C {capa.sym} 2100 3300 0 0 {name=Cw_ns2 m=1 value=1f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2100 3270 0 1 {name=l410 sig_type=std_logic lab=NS2}
-C {lab_pin.sym} 2100 3330 0 1 {name=l411 sig_type=std_logic lab=VSS}
-T {NS2: local} 2160 3290 0 0 0.15 0.15 {}
-C {capa.sym} 2520 3300 0 0 {name=Cw_a1 m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2520 3270 0 1 {name=l412 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 2520 3330 0 1 {name=l413 sig_type=std_logic lab=VSS}
-T {A1: local} 2580 3290 0 0 0.15 0.15 {}
-C {capa.sym} 2940 3300 0 0 {name=Cw_a2 m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 2940 3270 0 1 {name=l414 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 2940 3330 0 1 {name=l415 sig_type=std_logic lab=VSS}
-T {A2: local} 3000 3290 0 0 0.15 0.15 {}
-C {capa.sym} 0 3460 0 0 {name=Cw_d1 m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 3430 0 1 {name=l416 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 0 3490 0 1 {name=l417 sig_type=std_logic lab=VSS}
-T {D1: to the delay capacitor} 60 3450 0 0 0.15 0.15 {}
-C {capa.sym} 420 3460 0 0 {name=Cw_d2 m=1 value=3f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 3430 0 1 {name=l418 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 420 3490 0 1 {name=l419 sig_type=std_logic lab=VSS}
-T {D2: to the delay capacitor} 480 3450 0 0 0.15 0.15 {}
-C {capa.sym} 0 3620 0 0 {name=Cw_c1 m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 0 3590 0 1 {name=l432 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 0 3650 0 1 {name=l433 sig_type=std_logic lab=VSS}
-T {C1: local} 60 3610 0 0 0.15 0.15 {}
-C {capa.sym} 420 3620 0 0 {name=Cw_c2 m=1 value=2f footprint=1206 device="wire capacitance"}
-C {lab_pin.sym} 420 3590 0 1 {name=l434 sig_type=std_logic lab=C2}
-C {lab_pin.sym} 420 3650 0 1 {name=l435 sig_type=std_logic lab=VSS}
-T {C2: local} 480 3610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1450 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1420 0 1 {name=l600 sig_type=std_logic lab=DS1}
 C {lab_pin.sym} 420 1480 0 1 {name=l601 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1450 0 1 {name=l602 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 1450 0 0 {name=l603 sig_type=std_logic lab=A1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 1600 0 0 {name=RD1 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 1600 0 0 {name=RD1 L=330 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1570 0 1 {name=l604 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 700 1630 0 1 {name=l605 sig_type=std_logic lab=DS1}
 C {lab_pin.sym} 680 1600 0 0 {name=l606 sig_type=std_logic lab=VSS}
@@ -230,7 +181,7 @@ C {lab_pin.sym} 920 1520 0 1 {name=l607 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1580 0 1 {name=l608 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1550 0 1 {name=l609 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 1550 0 0 {name=l610 sig_type=std_logic lab=D1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1450 0 0 {name=RE1 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1450 0 0 {name=RE1 L=472 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 1420 0 1 {name=l611 sig_type=std_logic lab=PU1}
 C {lab_pin.sym} 1700 1480 0 1 {name=l612 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 1680 1450 0 0 {name=l613 sig_type=std_logic lab=VSS}
@@ -239,7 +190,7 @@ C {lab_pin.sym} 420 2420 0 1 {name=l620 sig_type=std_logic lab=DS2}
 C {lab_pin.sym} 420 2480 0 1 {name=l621 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 2450 0 1 {name=l622 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 2450 0 0 {name=l623 sig_type=std_logic lab=A2}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 2600 0 0 {name=RD2 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2600 0 0 {name=RD2 L=330 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 2570 0 1 {name=l624 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 700 2630 0 1 {name=l625 sig_type=std_logic lab=DS2}
 C {lab_pin.sym} 680 2600 0 0 {name=l626 sig_type=std_logic lab=VSS}
@@ -248,14 +199,14 @@ C {lab_pin.sym} 920 2520 0 1 {name=l627 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 2580 0 1 {name=l628 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 2550 0 1 {name=l629 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 2550 0 0 {name=l630 sig_type=std_logic lab=D2}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2450 0 0 {name=RE2 L=236 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2450 0 0 {name=RE2 L=472 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 2420 0 1 {name=l631 sig_type=std_logic lab=PU2}
 C {lab_pin.sym} 1700 2480 0 1 {name=l632 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1680 2450 0 0 {name=l633 sig_type=std_logic lab=VSS}
-T {Delay: 220 kOhm into about 5 pF sets the non-overlap at 0.6 to 3.2 us,
+T {Delay: 310 kOhm into about 5 pF sets the non-overlap at 0.6 to 3.5 us,
 with little change over supply because no device current sets it} 460 1430 0 0 0.2 0.2 {}
 T {Accumulation capacitor, gate on D1 and the well on VSS:
 about 5 pF, flat over the whole swing of D1} 960 1530 0 0 0.2 0.2 {}
-T {Edge resistor, about 220 kOhm into 2 pF of combiner gates:
-a 0.5 us turn-off edge, so the pair drains its channel charge
+T {Edge resistor, about 440 kOhm into 2 pF of combiner gates:
+a 1 us turn-off edge, so the pair drains its channel charge
 into VREC while it still conducts} 1760 1430 0 0 0.2 0.2 {}

@@ -75,5 +75,8 @@ while index < 2
   end
   let index = index + 1
 end
+
+* Report the analysis time for the CPU table
+rusage time
 .endc
 .end

@@ -67,5 +67,8 @@ print p1_rise_us
 meas tran iq_avg avg i(viq) from=8.333m to=16.667m
 let iq_na = iq_avg * 1e9
 print iq_na
+
+* Report the analysis time for the CPU table
+rusage time
 .endc
 .end

@@ -85,5 +85,8 @@ if abs(i1_ua - 300) < 3 & abs(i2_ua - 300) < 3
 else
   echo "power_pmos_drop: current is not 300 uA, no drop printed"
 end
+
+* Report the analysis time for the CPU table
+rusage time
 .endc
 .end
