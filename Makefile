@@ -41,7 +41,7 @@ layout: $(LAYOUTS) $(MERGED:%=build/merged/%.spice)
 
 # Draw the layout picture for the documents
 layout-png: layout
-	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/active_switch.gds doc/active_switch_layout.png
+	$${PYTHON_EXE:-python3} scripts/layout_png.py doc/layout.png $(LAYOUTS)
 
 # Run the measurement and trim unit tests
 unit:

@@ -22,25 +22,43 @@ LAYERS = [
 ]
 
 
+def side_by_side(paths, gap_um=10.0):
+    """One layout holding the top cell of each file, left to right, bottoms aligned."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("renflux_cells")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(str(path))
+        cell = layout.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + gap_um
+    return layout, top
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/layout_png.py")
-    parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--cell", default=None)
-    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args(argv)
-    if not Path(args.gds).is_file():
-        print(f"layout_png: {args.gds} does not exist", file=sys.stderr)
+    missing = [path for path in args.gds if not Path(path).is_file()]
+    if missing:
+        print(f"layout_png: {', '.join(missing)} does not exist", file=sys.stderr)
         return 1
 
-    # Load the layout and pick the top cell
+    # Place the cells in a row at one scale and load them
+    layout, cell = side_by_side(args.gds)
+    combined = Path("build") / "layout" / "cells_side_by_side.gds"
+    combined.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(combined))
     view = lay.LayoutView()
-    index = view.load_layout(args.gds)
+    index = view.load_layout(str(combined))
     layout = view.cellview(index).layout()
-    cell = layout.cell(args.cell) if args.cell else layout.top_cell()
-    if cell is None:
-        print(f"layout_png: no cell {args.cell} in {args.gds}", file=sys.stderr)
-        return 1
+    cell = layout.cell("renflux_cells")
     view.select_cell(cell.cell_index(), index)
     view.max_hier()
 
@@ -58,13 +76,14 @@ def main(argv=None):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
 
-    # Write the picture at the cell's aspect ratio
+    # Write the picture at the row's aspect ratio
     box = cell.dbbox()
     height = max(1, int(args.width * box.height() / box.width()))
     view.zoom_box(box.enlarged(1.0, 1.0))
     os.makedirs(os.path.dirname(os.path.abspath(args.png)), exist_ok=True)
     view.save_image(args.png, args.width, height)
-    print(f"layout_png: {cell.name}, {box.width():.1f} x {box.height():.1f} um, written to {args.png}")
+    names = ", ".join(Path(path).stem for path in args.gds)
+    print(f"layout_png: {names}, {box.width():.1f} x {box.height():.1f} um, written to {args.png}")
     return 0
 
 
