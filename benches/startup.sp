@@ -53,8 +53,9 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 
 .ic v(VREC)=0
 
-* Solve with KLU, which gives the same figures as the default sparse solver
-* in about three quarters of the time on this circuit.
+* Solve with KLU, which gave the same figures as the default sparse solver
+* in about three quarters of the time. The efficiency testbench keeps the
+* sparse solver, because KLU stopped at its precharged start.
 .option klu
 
 .control
@@ -67,9 +68,9 @@ save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 option gmin=1e-10
 
 * Integrate with Gear at the efficiency testbench's tolerances. Its own
-* time-step control shortens the steps at each comparator decision, so the
-* step is capped at only 20 us. Even so, 60 cycles of the extracted core
-* take about 25 minutes.
+* time-step control shortens the steps at each comparator and phase edge,
+* so the step is capped at only 20 us. Looser tolerances showed false second
+* gate pulses.
 option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
 
 * Run 60 cycles and the 30 degrees at which measured cycles start.

@@ -9,7 +9,7 @@ four-pfet combiner joins those outputs into VREC, and two nfet switches, each
 closed by its own comparator, return the current to VSS. Every comparator
 has a 4-bit offset trim that you set on pins. At the bench transducer
 (300 uA at 120 Hz, Cp 130 nF, Rp 1 MOhm) into 12 kOhm and 10 uF, it delivers
-1.30 V with a power conversion efficiency (PCE) of 97.2%.
+1.30 V with a power conversion efficiency (PCE) of 97.6%.
 
 The design ports the active NMOS dual-output cross-coupled rectifier with
 its DC-DC combiner of P. W. Yuen, G. Chong and H. Ramiah, "A high efficient
@@ -96,7 +96,8 @@ Operating conditions
 The least input for active operation was found with 30- and 60-cycle cold
 starts from an empty Crec at 12 kOhm and mid code, with the extracted
 active_switch (`make minimum`, records/minimum_input.toml, run on the
-sources of commit 1481076). At 215 uA both switches wake at every corner
+sources of commit 1481076, before the power cells were widened and drawn and
+the phase generator changed; the search was not repeated since). At 215 uA both switches wake at every corner
 (after 26, 23 and 12 cycles at tt, slow and fast) and the output reaches
 0.93 V with a PCE of 92 to 96%. At 200 uA the typical part never wakes: the
 pfets and the body diodes hold the output at 0.40 V, below the level at which
@@ -106,25 +107,67 @@ the typical output still moves by 0.55% over the last five of 60 cycles,
 more than the 0.5% that the start-up testbench calls settled, while at
 230 uA every corner settles within 60 cycles at 0.99 V with a PCE of 94 to
 96%. So you should treat 230 uA at 12 kOhm, or an output of 0.99 V, as the
-least input, and 215 uA as the edge at which the switches still wake. A
-rectifier that is already running keeps working to lower inputs, down to an
-output of 0.5 to 0.65 V (the least supply at which the switch works in the
-model's block testbench, see the Ip sweep below), but it will not restart
-there after the output has collapsed.
+least input, and 215 uA as the edge at which the switches still wake. 
+
+Below the 0.9 V supply range a rectifier that is already running holds on
+only part of the way. Precharged runs at reduced Ip, 15 cycles each at
+12 kOhm with every cell extracted (`make below`, records/below_range.toml,
+sources of commit e9728b6), give the following over their last three
+cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Ip
+     - lossless output
+     - tt
+     - slow
+     - fast
+   * - 200 uA
+     - 0.87 V
+     - runs, 0.86 V, PCE 94.3%
+     - runs, 0.86 V, PCE 91.0%
+     - runs, 0.86 V, PCE 95.7%
+   * - 175 uA
+     - 0.76 V
+     - runs, 0.75 V, PCE 89.7%
+     - runs, 0.74 V, PCE 81.0%
+     - runs, 0.75 V, PCE 93.7%
+   * - 150 uA
+     - 0.65 V
+     - runs, 0.63 V, PCE 78.0%
+     - stops, falls to 0.37 V, PCE 27%
+     - runs, 0.64 V, PCE 88.9%
+   * - 125 uA
+     - 0.55 V
+     - stops, falls to 0.34 V, PCE 26%
+     - stops, falls to 0.25 V, PCE 21%
+     - runs, 0.53 V, PCE 77.5%
+
+"Runs" means that each switch closed once in every half cycle and carried
+nearly all of its forward charge with the gate on. "Stops" means that the
+switches closed at most once in a cycle and often not at all, and the output
+fell toward the passive level. No run showed a switch closing twice in a
+half cycle. So you can count on active operation down to an output of about
+0.74 V at every corner (175 uA at 12 kOhm), and down to about 0.63 V only
+at tt and fast. Once the output has fallen, it restarts only above the least
+input given above.
 
 Performance
 -----------
 
 Every locked row of the specification holds at every corner and load. The
-figures below come from `signoff run --release` of both configurations on
-the sources of commit 1481076 (both verdicts SIGNOFF PASS). The CI run of
-commit 9f1c5c0 gave the same figures. In every
-whole-circuit row, active_switch is simulated from its extracted layout
-(capacitance only) and power_pmos, combiner and phase_gen from their
-schematics with estimated wire loads; the source column says so. The corners
-are tt (27 C), slow (ss, 0 C) and fast (ff, 70 C). The whole circuit supplies
-itself, so its supply corners are the loads of 9, 12 and 15 kOhm, and block
-testbenches are forced at 0.9, 1.3 and 1.6 V.
+figures below come from `signoff run --release` of the five configurations
+on the sources of commit e9728b6 (every verdict SIGNOFF PASS). In every
+whole-circuit row all four cells are simulated from their extracted layouts
+(capacitance only), the power cells with their fingers merged, and joined by
+the SPICE top level with its estimated wire loads; "extracted circuit" in the
+source column means this, and "extracted block" a testbench on one drawn
+cell alone. The corners are tt (27 C), slow (ss, 0 C) and fast (ff, 70 C).
+The whole circuit supplies itself, so its supply corners are the loads of 9,
+12 and 15 kOhm, and block testbenches are forced at 0.9, 1.3 and 1.6 V
+unless a row names other supplies.
 
 .. list-table::
    :header-rows: 1
@@ -139,73 +182,73 @@ testbenches are forced at 0.9, 1.3 and 1.6 V.
      - margin
    * - PCE, 12 kOhm (pce)
      - at least 72%
-     - extracted core
-     - 97.23%
-     - 97.05%
-     - 97.23%
-     - 25.05 points
+     - extracted circuit
+     - 97.64%
+     - 97.54%
+     - 97.56%
+     - 25.54 points
    * - VCE, 12 kOhm (vce)
      - at least 93%
-     - extracted core
-     - 97.22%
-     - 96.99%
-     - 97.37%
-     - 3.99 points
+     - extracted circuit
+     - 97.64%
+     - 97.49%
+     - 97.72%
+     - 4.49 points
    * - reverse charge, worst switch and cycle, 9 kOhm (reverse_charge)
      - at most 2%
-     - extracted core
-     - 1.2e-5%
-     - 1.5e-5%
+     - extracted circuit
+     - 2.3e-5%
+     - 3.1e-5%
      - 4e-7%
      - 2.00 points
    * - the same, 12 kOhm
      - at most 2%
-     - extracted core
-     - 1.2e-5%
-     - 1.7e-5%
+     - extracted circuit
+     - 2.4e-5%
+     - 3.3e-5%
      - 6e-7%
      - 2.00 points
    * - the same, 15 kOhm
      - at most 2%
-     - extracted core
-     - 1.2e-5%
-     - 1.8e-5%
+     - extracted circuit
+     - 2.5e-5%
+     - 3.5e-5%
      - 8e-7%
      - 2.00 points
    * - gate pulses per switch and cycle, 9, 12 and 15 kOhm (function_corners)
      - exactly 1
-     - extracted core
+     - extracted circuit
      - 1
      - 1
      - 1
      - none lost
    * - output after a cold start, 12 kOhm (function_typical)
      - at least 1.2 V at tt
-     - extracted core
+     - extracted circuit
      - 1.297 V
-     -
-     -
+     - 
+     - 
      - 97 mV
    * - cycles to 90% from an empty Crec, 9 kOhm (startup)
      - at most 60
-     - extracted core
+     - extracted circuit
      - 19
-     - 20
+     - 19
      - 18
-     - 40 cycles
+     - 41 cycles
    * - the same, 12 kOhm
      - at most 60
-     - extracted core
-     - 22
-     - 22
+     - extracted circuit
      - 21
-     - 38 cycles
+     - 21
+     - 20
+     - 39 cycles
    * - the same, 15 kOhm
      - at most 60
-     - extracted core
-     - 24
-     - 24
+     - extracted circuit
      - 23
+     - 24
+     - 22
      - 36 cycles
    * - bias current 1 ms after 90% of vdd over settled, worst of both ramps, 0.9 V (bias_startup)
      - at least 90%
@@ -230,21 +273,21 @@ testbenches are forced at 0.9, 1.3 and 1.6 V.
      - 9.98 points
    * - trimmed offset, 10 samples, both comparators, 0.9 V (offset_trimmed)
      - within 3 mV
-     - extracted core
-     - -0.75 to +0.54 mV
+     - extracted circuit
+     - -0.74 to +0.54 mV
      - -0.86 to +0.33 mV
      - -0.61 to +0.50 mV
      - 2.14 mV
    * - the same, 1.3 V
      - within 3 mV
-     - extracted core
+     - extracted circuit
      - -0.53 to +0.48 mV
      - -0.55 to +0.40 mV
      - -0.35 to +0.83 mV
      - 2.17 mV
    * - the same, 1.6 V
      - within 3 mV
-     - extracted core
+     - extracted circuit
      - -0.46 to +0.69 mV
      - -0.46 to +0.57 mV
      - -0.36 to +1.10 mV
@@ -252,62 +295,62 @@ testbenches are forced at 0.9, 1.3 and 1.6 V.
    * - trimmed offset, block alone, 10 samples, 0.9 / 1.3 / 1.6 V (active_switch: offset_trimmed)
      - within 3 mV
      - extracted block
-     - -0.48 to +0.71 mV
+     - -0.47 to +0.71 mV
      - -0.41 to +0.68 mV
      - -0.61 to +0.78 mV
      - 2.22 mV
    * - untrimmed offset, 10 samples, both comparators (offset_untrimmed)
      - reported
-     - extracted core
-     - -3.64 to +2.32 mV, sigma 1.36 mV
-     -
-     -
-     -
+     - extracted circuit
+     - -3.64 to +2.32 mV
+     - 
+     - 
+     - 
    * - trim reach used, mean and 3 sigma, comparator 1 (trim_reach_1)
      - within 1
-     - extracted core
+     - extracted circuit
      - -0.55 to +0.45
-     -
-     -
+     - 
+     - 
      - 0.45
    * - the same, comparator 2 (trim_reach_2)
      - within 1
-     - extracted core
+     - extracted circuit
      - -0.72 to +0.65
-     -
-     -
+     - 
+     - 
      - 0.28
    * - quiescent draw at 1.3 V (quiescent)
      - at most 8 uA at tt
-     - extracted core
-     - 0.60 uA
-     -
-     -
-     - 7.40 uA
+     - extracted circuit
+     - 0.63 uA
+     - 
+     - 
+     - 7.37 uA
    * - model PCE less transistor PCE, 12 kOhm (model_pce)
      - within 3 points at tt
-     - model, against the extracted core
-     - +0.12 points
-     -
-     -
-     - 2.88 points
+     - model, against the extracted circuit
+     - +0.07 points
+     - 
+     - 
+     - 2.93 points
    * - PCE, 12 kOhm, stretch (pce_stretch)
      - at least 80% at tt
-     - extracted core
-     - 97.23%
-     -
-     -
-     - 17.23 points
+     - extracted circuit
+     - 97.64%
+     - 
+     - 
+     - 17.64 points
    * - VCE, 12 kOhm, stretch (vce_stretch)
      - at least 97% at tt
-     - extracted core
-     - 97.22%
-     -
-     -
-     - 0.22 points
+     - extracted circuit
+     - 97.64%
+     - 
+     - 
+     - 0.64 points
 
-Four own rows guard the edges of the trimmed band and the gate coverage,
-with the same sources.
+Five own rows guard the gate coverage, the rise of the pins above the output
+and the edges of the trimmed band, with the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -322,40 +365,128 @@ with the same sources.
      - margin
    * - forward charge carried with the gate on, worst of 9, 12 and 15 kOhm (gate_coverage)
      - at least 95%
-     - extracted core
+     - extracted circuit
      - 99.996%
      - 99.997%
-     - 99.991%
+     - 99.989%
      - 4.99 points
+   * - rise of VIP, VIN, VDC1 and VDC2 above VREC, worst of 9, 12 and 15 kOhm (input_excess)
+     - at most 100 mV
+     - extracted circuit
+     - 58.3 mV
+     - 58.4 mV
+     - 23.4 mV
+     - 41.6 mV
    * - reverse charge, both codes three steps late (11), 15 kOhm (reverse_charge_late_code)
      - at most 2%
-     - extracted core
-     - 0.82%
+     - extracted circuit
+     - 0.81%
      - 0.62%
      - 1.16%
      - 0.84 points
    * - gate pulses, both codes three steps early (5), 9 and 15 kOhm (function_early_code)
      - exactly 1
-     - extracted core
+     - extracted circuit
      - 1
      - 1
      - 1
      - none lost
    * - forward charge with the gate on, codes three steps early, worst of 9 and 15 kOhm (gate_coverage_early_code)
      - at least 95%
-     - extracted core
+     - extracted circuit
      - 99.96%
      - 99.97%
-     - 99.95%
-     - 4.95 points
+     - 99.94%
+     - 4.94 points
 
-The sign-off of active_switch also gave zero DRC errors (KLayout's and
-Magic's rules), an LVS match and a capacitance-only extraction, and every
-planted fault was caught: the start-up pull-down with its gate on VDD
-(quiescent), the start-up pull-down left off PB (bias_startup), the
-combiner switches entered with one finger's width (vce, 86.66% at tt, which
-also moves the model's combiner loss from 0.69 to 9.64 points) and the
-over-tall Kelvin jumper of the layout (LVS).
+Each drawn cell other than active_switch has its own row on the block
+alone, with its next stage as the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - row, condition
+     - limit
+     - source
+     - tt
+     - slow
+     - fast
+     - margin
+   * - drop of each input pfet at 300 uA, gate drive 0.9 V (power_pmos: pfet_drop)
+     - at most 12 mV
+     - extracted block
+     - 6.56 mV
+     - 11.41 mV
+     - 3.68 mV
+     - 0.59 mV
+   * - the same, 1.3 V
+     - at most 12 mV
+     - extracted block
+     - 1.73 mV
+     - 2.06 mV
+     - 1.45 mV
+     - 9.94 mV
+   * - the same, 1.6 V
+     - at most 12 mV
+     - extracted block
+     - 1.16 mV
+     - 1.29 mV
+     - 1.05 mV
+     - 10.71 mV
+   * - drop of each combiner pair at 300 uA, 1.0 V (combiner: pair_drop)
+     - at most 30 mV
+     - extracted block
+     - 14.38 mV
+     - 24.00 mV
+     - 9.34 mV
+     - 6.00 mV
+   * - the same, 1.3 V
+     - at most 30 mV
+     - extracted block
+     - 5.97 mV
+     - 7.17 mV
+     - 5.02 mV
+     - 22.83 mV
+   * - the same, 1.6 V
+     - at most 30 mV
+     - extracted block
+     - 4.00 mV
+     - 4.44 mV
+     - 3.61 mV
+     - 25.56 mV
+   * - non-overlap of P1B and P2B, both ways, 0.9 V (phase_gen: nonoverlap)
+     - 0.3 to 5 us
+     - extracted block
+     - 2.48 to 2.54 us
+     - 3.99 to 4.03 us
+     - 1.42 to 1.44 us
+     - 0.97 us
+   * - the same, 1.3 V
+     - 0.3 to 5 us
+     - extracted block
+     - 1.14 us
+     - 1.53 to 1.54 us
+     - 0.67 to 0.73 us
+     - 0.37 us
+   * - the same, 1.6 V
+     - 0.3 to 5 us
+     - extracted block
+     - 0.78 to 0.81 us
+     - 0.98 to 1.00 us
+     - 0.52 to 0.63 us
+     - 0.22 us
+
+Every configuration also gave zero DRC errors (KLayout's and Magic's rules),
+an LVS match and a capacitance-only extraction, and every planted fault was
+caught: the start-up pull-down with its gate on VDD (quiescent), the
+start-up pull-down left off PB (bias_startup), the combiner switches drawn
+and entered with 2 fingers instead of 28 (vce, 92.69% at tt and 91.72% at
+slow in a run of the fault, which also moves the model's combiner
+resistance), the over-tall Kelvin jumper of active_switch, MP2's well ring
+contacted on the wrong side in power_pmos, MP11's well ring tied to VDC1 in
+the combiner and the NAND cross-coupling taken from the own half in the
+phase generator (each caught by LVS).
 
 Efficiency against load and Ip
 ------------------------------
@@ -373,10 +504,11 @@ supply and current, the on-resistance, trip point and delays of the extracted
 active_switch from a drain ramp driven as the transducer drives it, the
 switch's body diode, and the control draw from the quiescent testbench.
 
-At tt and 12 kOhm the model's testbench (in the release run above) gives the
-split below. The model's PCE is 97.35% against 97.23% from the transistor
-transient of the same run, so it errs by +0.12 points (row model_pce, limit
-3 points). Its VCE is 97.57% against 97.22%.
+At tt and 12 kOhm the model's testbench (in the release run above, with
+every cell extracted) gives the split below. The model's PCE is 97.71%
+against 97.64% from the transistor transient of the same run, so it errs by
++0.07 points (row model_pce, limit 3 points). Its VCE is 97.96% against
+97.64%.
 
 .. list-table::
    :header-rows: 1
@@ -384,23 +516,23 @@ transient of the same run, so it errs by +0.12 points (row model_pce, limit
    * - share of the input power (model, tt, 12 kOhm)
      - points
    * - output (PCE)
-     - 97.35
+     - 97.71
    * - nfet switch conduction (65 Ohm)
-     - 1.18
-   * - combiner pair conduction (38 Ohm at 200 uA)
-     - 0.69
-   * - quiescent draw of the control (0.60 uA)
-     - 0.54
-   * - pfet conduction (10 Ohm at 200 uA)
-     - 0.18
+     - 1.19
+   * - quiescent draw of the control (0.63 uA)
+     - 0.57
+   * - combiner pair conduction (20 Ohm at 200 uA)
+     - 0.37
+   * - pfet conduction (5.9 Ohm at 200 uA)
+     - 0.11
    * - top-level wires (3.5 Ohm)
      - 0.06
    * - turn-on undershoot (5.0 us turn-on delay)
      - 0.001
    * - combiner gate charge
-     - 0.0002
+     - 0.0003
    * - reverse charge and body diode after an early turn-off
-     - 0 (trip point -1.10 mV, turn-off delay 29 us: the switch opens with 10 uA still flowing forward)
+     - 0 (trip point -1.10 mV, turn-off delay 29 us: the switch opens with forward current still flowing)
 
 The conduction losses dominate, and the switch's share is the price of its
 deliberately small size (see the changes from the published design).
@@ -606,15 +738,35 @@ within 3 mV of the design threshold from 0 to 70 C and from 0.9 to 1.6 V
 Layout
 ------
 
-.. image:: active_switch_layout.png
+.. image:: layout.png
 
-active_switch is 9802 um2 (154 x 64 um), drawn by layout/active_switch.tcl
-from three pieces: the switch with the output stage and re-arm latch (left,
-with the timer capacitor), the comparator's reference and input stage
-(middle, with the ABBA input row at the bottom and the interdigitated pfets
-above) and the trim DAC's unit array (right). Both switches are instances of
-this cell. The power pfets, the combiner and the phase generator are not
-drawn yet and run from their schematics with estimated wire loads.
+The four drawn cells at one scale, left to right: active_switch, power_pmos,
+combiner and phase_gen (written by `make layout-png`). Each is drawn by its
+own Magic script in layout/, with a p-tap guard ring on VSS and its pins on
+the boundary. Both switches are instances of active_switch, so the drawn
+cells add up to 26943 um2 (0.027 mm2). The cells are joined by the SPICE top
+level, whose wires carry estimated loads. The areas are the figures
+CELL.area_um2 of the release run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - cell
+     - area
+     - drawing
+   * - active_switch
+     - 9802 um2
+     - the switch with its output stage and re-arm latch (left, with the timer capacitor), the comparator's reference and input stage (middle, ABBA input row, interdigitated loads) and the trim DAC's unit array (right)
+   * - power_pmos
+     - 1569 um2
+     - MP1 and MP2 as 48 fingers of 20 um side by side, each in its own n-well tied to its own output, metal2 straps doubled on metal3, the gates crossing over to the other input
+   * - combiner
+     - 1646 um2
+     - the four 28-finger switches in one n-well on VREC, the two pairs mirrored about the VREC spine, each MID strap straight across its pair
+   * - phase_gen
+     - 4124 um2
+     - the two accumulation capacitors along the bottom, one row of small devices above them with the two halves mirrored, and the snake resistors of each half at its outer end
 
 Changes from the published design
 ---------------------------------
@@ -631,7 +783,7 @@ Changes from the published design
      - a re-arm latch ahead of the inverters lets each switch close once per half cycle. When a comparator opens its switch with forward current still flowing, the rest of the current drags the drain back below the trip point, and a plain comparator closes the switch again many times. The latch ignores a falling gate edge for about 92 us after turn-on (blanking), so that a dropout right at turn-on can close the switch again, and it re-arms only while the drain is high and the comparator itself reads off.
    * - combiner
      - four pfets on two pulses, wiring not given
-     - each phase is a back-to-back pair in series (MP11 with MP13, MP12 with MP14), each well on its own source, so that no body diode conducts into or out of an idle output
+     - each phase is a back-to-back pair in series (MP11 with MP13, MP12 with MP14), with every well on VREC, so that no body diode conducts from VREC into an idle output and each gate's coupling to its well lands on the stiff output rather than on the floating VDC1 or VDC2
    * - offset trim
      - none
      - a 4-bit binary-weighted current DAC per comparator steers 15 units between the two input branches. A built-in skew of one unit, nulled at mid code, makes it correct either sign, and three more skew units place the design threshold 0.59 mV below zero
@@ -640,17 +792,19 @@ Changes from the published design
      - a self-biased beta-multiplier reference (about 55 nA a branch) with a start-up leg, so that the bias and the weak-inversion trim step hold from 0.9 to 1.6 V
    * - switch and pfet sizes
      - nfet 128 um, pfet 16 um, L = 65 nm
-     - nfet_01v8_lvt switch 15.5 um (65 Ohm at 1.3 V), pfets 600 um and combiner devices 320 um, all at L = 0.15 um. The switch is kept small on purpose: its on-resistance turns a trip-point error into a current, so a smaller switch gives finer timing, and at 65 Ohm a 3 mV trim residual costs under 2% of reverse charge
+     - nfet_01v8_lvt switch 15.5 um (65 Ohm at 1.3 V), pfets 960 um and combiner devices 560 um, all at L = 0.15 um, so that each pfet drops at most 12 mV with 0.9 V of gate drive and each combiner pair at most 30 mV at 1.0 V, at 300 uA and every corner. The switch is kept small on purpose: its on-resistance turns a trip-point error into a current, so a smaller switch gives finer timing, and at 65 Ohm a 3 mV trim residual costs under 2% of reverse charge
    * - phase generator
      - two pulses derived from the input cycle
-     - a cross-coupled NAND pair with starved delay chains, driven from VIP and VIN, with about 1 us of non-overlap at typical
+     - a cross-coupled NAND pair with RC delay chains, driven from VIP and VIN through input stages that trip at 0.58 to 0.73 VDD, so that a phase engages before the rising input reaches VREC. Each output turns its pair off through a 440 kOhm poly resistor, a 1 us edge, so that the pair drains its channel charge into VREC while it still conducts; a fast edge kicked the floating transducer 0.25 to 0.41 V above VREC. The non-overlap is 0.5 to 4 us over corners and supplies
 
 What is not covered
 -------------------
 
 - The flip-capacitor stage that would recycle Cp's charge is later work.
-- Only active_switch is drawn. The power pfets, the combiner and the phase
-  generator run from their schematics with estimated wire loads.
+- The cells are drawn, but the whole IP is not yet one drawn cell: the wires
+  between the cells are estimated loads in the SPICE top level.
+- VREC has no limit yet. With the load off or a strong input it rises past
+  the 1.8 V rating of the devices; the over-voltage clamp is later work.
 - The comparator noise is an estimate from .noise, because ngspice has no
   periodic noise analysis and its devices are silent in transient.
 - The loss model reads the trip point and delays at 1.3 V and uses them at

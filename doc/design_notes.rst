@@ -365,3 +365,32 @@ the default vntol and abstol, which cut its Newton iterations by a quarter to
 a third. Over 20 cycles at tt and 12 kOhm two of these settings showed a
 second gate pulse in one of the last five cycles, the numerical fault met
 before, so the tolerances were kept.
+
+CPU cost against the signed-off commit
+--------------------------------------
+
+Drawing the power pfets, the combiner and the phase generator made every
+whole-circuit run dearer: the deck and trim routine of commit a0a98c1 take
+1195 s for the start-up testbench and 38.0 s for a nominal trim run at tt on
+the drawn circuit, against 488 s and 15.7 s on that commit's own circuit
+(side by side on one machine). Three changes were made, each shown on one
+case at both settings before use:
+
+1. Merging the drawn fingers (renflux.fingers) gave the same start-up
+   figures (1.2972 against 1.2971 V, PCE 97.681 against 97.682%, one pulse a
+   cycle) in 0.37 of the time together with KLU, and cut a trim read from
+   3.2 to 1.3 s of CPU.
+2. KLU for the start-up testbench gave the same figures over 20 cycles
+   (PCE 97.028 against 97.029%, the same pulse counts) in about three
+   quarters of the time. For the trim reads it gave no gain, and the
+   efficiency testbench could not start with it.
+3. Trim reads ramp ten times faster up to a margin below the expected trip
+   point; the reads at tt gave the same trip points to 1 uV.
+
+Looser tolerances (reltol 3e-4 or 1e-3 with trtol 7 and the default vntol
+and abstol) would have cut a further quarter to a third, but showed false
+second gate pulses, and trim reads at those settings moved by 15 to 20 uV.
+Against the a0a98c1 decks on the drawn circuit the start-up testbench and
+the whole-circuit trim now cost 0.37 and 0.36; against that commit's own
+circuit they cost 0.90 and 0.87, so halving on that basis is not met and
+stands in signoff/pending.

@@ -142,14 +142,90 @@ with the other cells on transistors.
      - signoff run of the locked rows
      - Met. Every locked row runs as written.
 
+Third review: after the specification
+-------------------------------------
+
+The signed-off circuit was read again, with whole-circuit runs outside the
+project's own cases, before the rest of the IP was drawn. R18 to R21 and R24
+belong to the over-voltage clamp and the flip-capacitor mode, which are later
+steps and are not built yet; they are listed with the fix that the plan
+carries for them. The status column gives the state after the sign-off run
+of commit e9728b6, with every cell from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R16
+     - When P1B rose in nanoseconds, the combiner pair's channel charge and each gate's coupling into its own well kicked VDC1 and, through the conducting input pfet, the floating VIP and VIN 0.25 to 0.41 V above VREC.
+     - serious
+     - All four combiner wells on VREC, the turn-off edge of P1B and P2B set to about 1 us by a poly resistor, and input stages that engage the next phase before the rising input reaches VREC.
+     - own row input_excess (at most 100 mV) at every corner and load
+     - Met. 23 to 58 mV over all corners and loads, worst 58.4 mV at slow and 9 kOhm (0.25 to 0.41 V before).
+   * - R17
+     - The datasheet promised operation down to 0.5 to 0.65 V of output, which runs at reduced Ip did not bear out at every corner.
+     - moderate
+     - The datasheet states only what precharged runs at 125 to 200 uA show, at every corner.
+     - `make below` (records/below_range.toml)
+     - Recorded. At 175 and 200 uA the switches run at every corner (0.74 to 0.86 V); at 150 uA the slow part stops and falls to 0.37 V, and at 125 uA only the fast part runs (0.53 V). No run closed a switch twice in a half cycle.
+   * - R18
+     - A clamp on VREC cannot hold the pins within 1.95 V while the R16 kick stands.
+     - serious
+     - R16 first, then the clamp of the next step with its onset window.
+     - the clamp's rows, not built yet
+     - Open, later step. The kick now leaves at most 58 mV above VREC.
+   * - R19
+     - The clamp window (onset spread, hysteresis, rise above onset) did not fit between 1.6 and 1.8 V.
+     - serious
+     - Onset 1.66 to 1.78 V, release at or above 1.63 V, hysteresis at most 30 mV, shunt for 1.5 mA at 1.7 V at slow and 0 C.
+     - the clamp's rows, not built yet
+     - Open, later step.
+   * - R20
+     - The flip formula was wrong: k capacitors equal to Cp swing it to -kV/(k+2).
+     - serious
+     - k = 4 or larger capacitors, with the aims recomputed.
+     - the flip mode's rows, not built yet
+     - Open, later step.
+   * - R21
+     - Below the supply range the comparators drop out or pulse several times, so a flip started on a switch's turn-off would misfire.
+     - serious
+     - Start the flip sequencer at most once per half cycle from an event that exists in passive operation too.
+     - the flip mode's rows, not built yet
+     - Open, later step.
+   * - R22
+     - The CI budget did not close, and absolute CPU differs 2.6 times between machines.
+     - serious
+     - Drawn fingers merged into one device each for the whole-circuit runs, trim reads ramped fast up to a margin below the expected trip point, KLU for the start-up testbench, and the CPU table in the CI log for every testbench.
+     - side-by-side runs below; the CPU table in the CI log
+     - Partly met. The start-up testbench and the whole-circuit trim cost 0.37 and 0.36 of the a0a98c1 decks on the drawn circuit, but 0.90 and 0.87 of that commit on its own circuit, which stands in signoff/pending. The testbenches of all five configurations took 125 CPU minutes on this machine.
+   * - R23
+     - The combiner row could not pass at slow and 0.9 V.
+     - moderate
+     - The combiner's own row holds at 1.0, 1.3 and 1.6 V, at most 30 mV; the switches were also widened to 28 fingers, because the drawn pair gave 39.9 mV at slow and 1.0 V with 16.
+     - own row pair_drop in signoff/combiner.toml
+     - Met. Worst 24.0 mV at slow and 1.0 V.
+   * - R24
+     - A lower pin limit of -0.6 V fails at every cold start.
+     - moderate
+     - The lower pin limit is the body-diode drop at 1 mA and 0 C, about -0.8 V.
+     - the clamp's pin rows, not built yet
+     - Open, later step.
+
 Status of every row
 -------------------
 
-The status of each row of both configurations after `signoff run --release`
-on the sources of commit 1481076, with active_switch from its extracted
-layout and the other cells on transistors. Both verdicts are SIGNOFF PASS
-and signoff/pending is empty, so no row needed the three-attempt record. The
-figures at every corner and load are in the datasheet.
+The status of each row of the five configurations after `signoff run
+--release` on the sources of commit e9728b6, with every cell from its
+extracted layout and the SPICE top level. All five verdicts are SIGNOFF
+PASS. signoff/pending holds only the two CPU items of R22, which no
+configuration checks. The figures at every corner and load are in the
+datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -162,15 +238,15 @@ figures at every corner and load are in the datasheet.
    * - pce
      - at least 72%, 12 kOhm
      - met
-     - 97.05% (slow)
+     - 97.54% (slow)
    * - vce
      - at least 93%, 12 kOhm
      - met
-     - 96.99% (slow)
+     - 97.49% (slow)
    * - reverse_charge
      - at most 2%, 9 to 15 kOhm
      - met
-     - 1.8e-5% (slow, 15 kOhm)
+     - 3.5e-5% (slow, 15 kOhm)
    * - function_typical
      - at least 1.2 V at tt after a cold start
      - met
@@ -182,7 +258,7 @@ figures at every corner and load are in the datasheet.
    * - startup
      - at most 60 cycles, 9 to 15 kOhm
      - met
-     - 24 cycles (tt and slow, 15 kOhm)
+     - 24 cycles (slow, 15 kOhm)
    * - bias_startup
      - at least 90%, 0.9 to 1.6 V, both ramps
      - met
@@ -194,7 +270,7 @@ figures at every corner and load are in the datasheet.
    * - offset_untrimmed
      - reported
      - reported
-     - -3.64 to +2.32 mV, sigma 1.36 mV
+     - -3.64 to +2.32 mV
    * - trim_reach_1, trim_reach_2
      - mean and 3 sigma within 1
      - met
@@ -202,19 +278,23 @@ figures at every corner and load are in the datasheet.
    * - quiescent
      - at most 8 uA at tt and 1.3 V
      - met
-     - 0.60 uA
+     - 0.63 uA
    * - model_pce
      - within 3 points at tt
      - met
-     - +0.12 points (model 97.35%, transistors 97.23%)
+     - +0.07 points (model 97.71%, transistors 97.64%)
    * - pce_stretch, vce_stretch
      - at least 80% and 97% at tt
      - met (stretch)
-     - 97.23% and 97.22%
+     - 97.64% and 97.64%
    * - gate_coverage (own)
      - at least 95%, 9 to 15 kOhm
      - met
-     - 99.991% (fast, 15 kOhm)
+     - 99.989% (fast, 15 kOhm)
+   * - input_excess (own)
+     - at most 100 mV, 9 to 15 kOhm
+     - met
+     - 58.4 mV (slow, 9 kOhm)
    * - reverse_charge_late_code (own)
      - at most 2% at codes 11, 15 kOhm
      - met
@@ -222,15 +302,27 @@ figures at every corner and load are in the datasheet.
    * - function_early_code, gate_coverage_early_code (own)
      - exactly 1 pulse and at least 95% at codes 5, 9 and 15 kOhm
      - met
-     - 1 pulse everywhere; at least 99.95% (fast, 15 kOhm)
+     - 1 pulse everywhere; at least 99.94% (fast, 15 kOhm)
    * - active_switch: offset_trimmed, DRC, LVS, extraction
      - within 3 mV on the block alone; zero DRC errors; LVS match
      - met
      - -0.61 to +0.78 mV; 0 DRC errors; LVS match; 9802 um2
+   * - power_pmos: pfet_drop (own), DRC, LVS, extraction
+     - at most 12 mV at 300 uA, gate drive 0.9 to 1.6 V
+     - met
+     - 11.41 mV (slow, 0.9 V); 0 DRC errors; LVS match; 1569 um2
+   * - combiner: pair_drop (own), DRC, LVS, extraction
+     - at most 30 mV at 300 uA, 1.0 to 1.6 V
+     - met
+     - 24.00 mV (slow, 1.0 V); 0 DRC errors; LVS match; 1646 um2
+   * - phase_gen: nonoverlap (own), DRC, LVS, extraction
+     - 0.3 to 5 us, 0.9 to 1.6 V
+     - met
+     - 0.52 to 4.03 us (fast at 1.6 V, slow at 0.9 V); 0 DRC errors; LVS match; 4124 um2
    * - planted faults
      - each caught by its check
      - met
-     - 3 of 3 in renflux (quiescent, bias_startup, vce), 1 of 1 in active_switch (LVS)
+     - 7 of 7: 3 in renflux (quiescent, bias_startup, vce), 1 LVS fault in each of active_switch, power_pmos, combiner and phase_gen
 
 Recorded runs
 -------------

@@ -34,9 +34,12 @@ dropout at turn-on can close the switch again. The latch re-arms only while
 the drain is high and the comparator itself reads off. The trip point sits
 0.59 mV below zero by design, so that a part trimmed to the late edge of its
 band still opens before the reverse current grows. The phase generator turns on
-phase 1 while VIN is low and phase 2 while VIP is low, with about 1 us of
-non-overlap. Before the control wakes, Crec charges through the pfets and the
-nfet body diodes.
+phase 1 once VIN has fallen below about 0.6 VDD and phase 2 is off, and
+phase 2 likewise on VIP, with 0.5 to 4 us of non-overlap. It turns each
+combiner pair off through a poly resistor in about 1 us, and every combiner
+well sits on VREC, so that the pair's gate charge drains into VREC instead of
+kicking the floating transducer above it. Before the control wakes, Crec
+charges through the pfets and the nfet body diodes.
 
 | pin | direction | function |
 |---|---|---|
@@ -48,108 +51,151 @@ nfet body diodes.
 
 ## Results
 
-The figures below come from `signoff run --release` of
-signoff/renflux.toml and signoff/active_switch.toml on the sources of commit
-1481076. Both verdicts are SIGNOFF PASS, with nothing open. The CI run of
-commit 9f1c5c0 (`.ci/run` in a fresh clone with an empty HOME, which runs
-`make test`) gave the same figures and both verdicts SIGNOFF PASS, in about
-58 minutes of wall time. In every whole-circuit row, active_switch is simulated from
-its extracted layout (capacitance only) and power_pmos, combiner and
-phase_gen from their xschem netlists with estimated wire loads. Corners are
-tt (27 C), slow (ss, 0 C) and fast (ff, 70 C). The whole circuit takes its
-supply from the load, so its supply corners are the loads of 9, 12 and
-15 kOhm. Block testbenches are forced at 0.9, 1.3 and 1.6 V. The datasheet,
-doc/datasheet.rst, holds the operating conditions, the efficiency against
-load and Ip, the comparator noise estimate and the written trim procedure.
+The figures below come from `signoff run --release` of the five
+configurations (renflux, active_switch, power_pmos, combiner, phase_gen) on
+the sources of commit e9728b6. Every verdict is SIGNOFF PASS. In every
+whole-circuit row all four cells run from their extracted layouts
+(capacitance only, the fingers of the power cells merged into one device
+each) and are joined by the SPICE top level with estimated wire loads
+("extracted circuit"); a block row runs one extracted cell with its next
+stage as the load ("extracted block"). Corners are tt (27 C), slow (ss,
+0 C) and fast (ff, 70 C). The whole circuit takes its supply from the load,
+so its supply corners are the loads of 9, 12 and 15 kOhm. Block testbenches
+are forced at 0.9, 1.3 and 1.6 V unless a row names other supplies. The
+datasheet, doc/datasheet.rst, holds the operating conditions, the behaviour
+below the supply range, the efficiency against load and Ip, the comparator
+noise estimate and the written trim procedure.
 
 | figure | limit | tt | slow | fast | margin | source |
 |---|---|---|---|---|---|---|
-| PCE into 12 kOhm | at least 72% | 97.23% | 97.05% | 97.23% | 25.1 points | extracted core |
-| VCE into 12 kOhm | at least 93% | 97.22% | 96.99% | 97.37% | 3.99 points | extracted core |
-| reverse charge, worst switch and cycle, 9 to 15 kOhm | at most 2% | 1.2e-5% | 1.8e-5% | 8e-7% | 1.99 points | extracted core |
-| gate pulses per switch and cycle, 9 to 15 kOhm | exactly 1 | 1 | 1 | 1 | none lost | extracted core |
-| forward charge carried with the gate on, 9 to 15 kOhm (own row) | at least 95% | 99.996% | 99.997% | 99.991% | 4.99 points | extracted core |
-| cycles to 90% from an empty Crec, 9 / 12 / 15 kOhm | at most 60 | 19 / 22 / 24 | 20 / 22 / 24 | 18 / 21 / 23 | 36 cycles | extracted core |
-| output after a cold start, 12 kOhm | at least 1.2 V at tt | 1.297 V | | | 97 mV | extracted core |
-| bias current 1 ms after 90% of vdd over settled, 10 us and 10 ms ramps, 0.9 to 1.6 V | at least 90% | 99.87% | 99.85% | 99.90% | 9.85 points | extracted core |
-| quiescent draw at 1.3 V | at most 8 uA at tt | 0.60 uA | | | 7.4 uA | extracted core |
-| trimmed offset, 10 samples, 0.9 / 1.3 / 1.6 V, both comparators | within 3 mV | -0.75 to +0.69 mV | -0.86 to +0.57 mV | -0.61 to +1.10 mV | 1.90 mV | extracted core |
-| trimmed offset, block alone, 10 samples, 0.9 / 1.3 / 1.6 V | within 3 mV | -0.48 to +0.71 mV | -0.41 to +0.68 mV | -0.61 to +0.78 mV | 2.22 mV | extracted block |
-| untrimmed offset, 10 samples, both comparators | reported | -3.64 to +2.32 mV | | | | extracted core |
-| trim reach used, mean and 3 sigma, comparator 1 / 2 | within 1 | -0.55 to +0.45 / -0.72 to +0.65 | | | 0.28 | extracted core |
-| reverse charge, both codes three steps late (11), 15 kOhm (own row) | at most 2% | 0.82% | 0.62% | 1.16% | 0.84 points | extracted core |
-| gate pulses, both codes three steps early (5), 9 and 15 kOhm (own row) | exactly 1 | 1 | 1 | 1 | none lost | extracted core |
-| forward charge with the gate on, codes three steps early, 9 and 15 kOhm (own row) | at least 95% | 99.96% | 99.97% | 99.95% | 4.95 points | extracted core |
-| PCE into 12 kOhm, stretch | at least 80% at tt | 97.23% | | | 17.2 points | extracted core |
-| VCE into 12 kOhm, stretch | at least 97% at tt | 97.22% | | | 0.22 points | extracted core |
-| model PCE less transistor PCE, 12 kOhm | within 3 points at tt | +0.12 points | | | 2.88 points | model against extracted core |
+| PCE into 12 kOhm | at least 72% | 97.64% | 97.54% | 97.56% | 25.5 points | extracted circuit |
+| VCE into 12 kOhm | at least 93% | 97.64% | 97.49% | 97.72% | 4.49 points | extracted circuit |
+| reverse charge, worst switch and cycle, 9 to 15 kOhm | at most 2% | 2.5e-5% | 3.5e-5% | 8e-7% | 2.00 points | extracted circuit |
+| gate pulses per switch and cycle, 9 to 15 kOhm | exactly 1 | 1 | 1 | 1 | none lost | extracted circuit |
+| forward charge carried with the gate on, 9 to 15 kOhm (own row) | at least 95% | 99.996% | 99.997% | 99.989% | 4.99 points | extracted circuit |
+| rise of VIP, VIN, VDC1 and VDC2 above VREC, 9 to 15 kOhm (own row) | at most 100 mV | 58.3 mV | 58.4 mV | 23.4 mV | 41.6 mV | extracted circuit |
+| cycles to 90% from an empty Crec, 9 / 12 / 15 kOhm | at most 60 | 19 / 21 / 23 | 19 / 21 / 24 | 18 / 20 / 22 | 36 cycles | extracted circuit |
+| output after a cold start, 12 kOhm | at least 1.2 V at tt | 1.297 V | | | 97 mV | extracted circuit |
+| bias current 1 ms after 90% of vdd over settled, 10 us and 10 ms ramps, 0.9 to 1.6 V | at least 90% | 99.87% | 99.85% | 99.90% | 9.85 points | extracted block |
+| quiescent draw at 1.3 V | at most 8 uA at tt | 0.63 uA | | | 7.37 uA | extracted circuit |
+| trimmed offset, 10 samples, 0.9 / 1.3 / 1.6 V, both comparators | within 3 mV | -0.74 to +0.69 mV | -0.86 to +0.57 mV | -0.61 to +1.10 mV | 1.90 mV | extracted circuit |
+| trimmed offset, block alone, 10 samples, 0.9 / 1.3 / 1.6 V | within 3 mV | -0.47 to +0.71 mV | -0.41 to +0.68 mV | -0.61 to +0.78 mV | 2.22 mV | extracted block |
+| untrimmed offset, 10 samples, both comparators | reported | -3.64 to +2.32 mV | | | | extracted circuit |
+| trim reach used, mean and 3 sigma, comparator 1 / 2 | within 1 | -0.55 to +0.45 / -0.72 to +0.65 | | | 0.28 | extracted circuit |
+| reverse charge, both codes three steps late (11), 15 kOhm (own row) | at most 2% | 0.81% | 0.62% | 1.16% | 0.84 points | extracted circuit |
+| gate pulses, both codes three steps early (5), 9 and 15 kOhm (own row) | exactly 1 | 1 | 1 | 1 | none lost | extracted circuit |
+| forward charge with the gate on, codes three steps early, 9 and 15 kOhm (own row) | at least 95% | 99.96% | 99.97% | 99.94% | 4.94 points | extracted circuit |
+| drop of each input pfet at 300 uA, gate drive 0.9 / 1.3 / 1.6 V (own row) | at most 12 mV | 6.56 / 1.73 / 1.16 mV | 11.41 / 2.06 / 1.29 mV | 3.68 / 1.45 / 1.05 mV | 0.59 mV | extracted block |
+| drop of each combiner pair at 300 uA, 1.0 / 1.3 / 1.6 V (own row) | at most 30 mV | 14.38 / 5.97 / 4.00 mV | 24.00 / 7.17 / 4.44 mV | 9.34 / 5.02 / 3.61 mV | 6.00 mV | extracted block |
+| non-overlap of P1B and P2B, 0.9 to 1.6 V (own row) | 0.3 to 5 us | 0.78 to 2.54 us | 0.98 to 4.03 us | 0.52 to 1.44 us | 0.22 us | extracted block |
+| PCE into 12 kOhm, stretch | at least 80% at tt | 97.64% | | | 17.6 points | extracted circuit |
+| VCE into 12 kOhm, stretch | at least 97% at tt | 97.64% | | | 0.64 points | extracted circuit |
+| model PCE less transistor PCE, 12 kOhm | within 3 points at tt | +0.07 points | | | 2.93 points | model against extracted circuit |
 
-The last cycle of the cold start at tt and 12 kOhm has a PCE of 97.31%, a VCE
-of 97.57% and a reverse charge of 1.4e-5%. The design threshold of the trim
-is -0.5864 mV (mid code, no mismatch, tt, 27 C, 1.3 V, extracted core); the
-block mode of the trim routine reads the same within 1 uV. The sign-off of
-active_switch also passed zero DRC errors in KLayout's and Magic's rules, an
-LVS match and the capacitance-only extraction. All four planted faults were
-caught: the start-up pull-down with its gate on VDD (quiescent), the start-up
-pull-down left off PB (bias_startup), the over-tall Kelvin jumper (LVS) and
-the combiner switches entered with one finger's width (VCE).
+The last cycle of the cold start at tt and 12 kOhm has a PCE of 97.68% and a
+VCE of 97.96%. The design threshold of the trim is -0.5864 mV (mid code, no
+mismatch, tt, 27 C, 1.3 V); the whole-circuit and block modes of the trim
+routine read it within 0.2 uV on the drawn circuit. Each configuration also
+passed zero DRC errors in KLayout's and Magic's rules, an LVS match and the
+capacitance-only extraction. All seven planted faults were caught: the
+start-up pull-down with its gate on VDD (quiescent), the start-up pull-down
+left off PB (bias_startup) and the combiner switches entered and drawn with
+2 fingers instead of 28 (vce) in renflux, and one layout slip each in
+active_switch (over-tall Kelvin jumper), power_pmos (MP2's well ring
+contacted on its drain side), the combiner (MP11's well ring tied to VDC1)
+and phase_gen (NAND cross-coupling taken from its own half), each caught by
+LVS.
+
+Below the 0.9 V supply range a running rectifier keeps both switches working
+down to an output of about 0.74 V at every corner (175 uA into 12 kOhm), and
+down to about 0.63 V at tt and fast only; below that the switches stop and
+the output falls toward the passive level (`make below`, records/below_range.toml,
+sources of commit e9728b6, extracted circuit; table in the datasheet).
 
 The loss model (renflux/model.py) takes its parameters from block
 simulations of the same run at the same corner and splits the input power at
-tt and 12 kOhm as follows (model testbench of the same release run; the CI
-run gave the same split).
+tt and 12 kOhm as follows (model testbench of the same release run).
 
 | share of the input power (model, tt, 12 kOhm) | points |
 |---|---|
-| output (PCE) | 97.35 |
-| nfet switch conduction (65 Ohm) | 1.18 |
-| combiner pair conduction (38 Ohm) | 0.69 |
-| quiescent draw (0.60 uA) | 0.54 |
-| pfet conduction (10 Ohm) | 0.18 |
+| output (PCE) | 97.71 |
+| nfet switch conduction (65 Ohm) | 1.19 |
+| quiescent draw (0.63 uA) | 0.57 |
+| combiner pair conduction (20 Ohm) | 0.37 |
+| pfet conduction (5.9 Ohm) | 0.11 |
 | top-level wires (3.5 Ohm) | 0.06 |
 | turn-on undershoot, gate charge, reverse charge, body diode | under 0.002 |
 
-The model's PCE exceeds the transistors' 97.23% by 0.12 points. Against load
-(5 to 30 kOhm) and Ip (100 to 600 uA) at the three corners it agrees with
-the transistors within 0.1 point wherever the switches work (`make sweeps`,
-records/sweeps.toml, plots in the datasheet).
+The model's PCE exceeds the transistors' 97.64% by 0.07 points. The sweeps of
+load and Ip in the datasheet (`make sweeps`, records/sweeps.toml) were run
+on commit 1481076, before the power cells were widened and drawn, and were
+not repeated.
 
-### Active switch layout
+### Layout
 
-![active_switch layout](doc/active_switch_layout.png)
+![the four drawn cells](doc/layout.png)
 
-active_switch is 9802 um2 (154 x 64 um, figure active_switch.area_um2 of the
-same run), drawn by layout/active_switch.tcl from three pieces: the switch
-with the output stage and re-arm latch (left, with the timer capacitor), the
-comparator's reference and input stage (middle, with the ABBA input row at
-the bottom and the interdigitated pfets above) and the trim DAC's unit array
-(right). The picture is written by `make layout-png`.
+The four drawn cells at one scale, left to right (written by
+`make layout-png`); the areas are the figures CELL.area_um2 of the release
+run.
+
+| cell | area | script |
+|---|---|---|
+| active_switch (two instances) | 9802 um2 | layout/active_switch.tcl with its three pieces |
+| power_pmos | 1569 um2 | layout/power_pmos.tcl |
+| combiner | 1646 um2 | layout/combiner.tcl |
+| phase_gen | 4124 um2 | layout/phase_gen.tcl |
+
+The drawn cells add up to 26943 um2 (0.027 mm2). The wires between them are
+still the estimated loads of spice/renflux.spice, because the whole IP is
+not yet one drawn cell.
 
 ### CPU time
 
 CPU seconds of each run in the same release run, from ngspice's own analysis
 time (the trim routine and the model testbench count their ngspice
-processes), on 8 cores, with 66 minutes of wall time for both
-configurations.
+processes), on 8 cores, with 23 minutes of wall time for the five
+configurations. CI prints this table for every configuration.
 
 | configuration | testbench | runs | mean | max |
 |---|---|---|---|---|
-| renflux | efficiency | 21 | 112 s | 137 s |
-| renflux | startup | 9 | 1803 s | 2419 s |
-| renflux | trim | 100 | 79 s | 109 s |
-| renflux | model | 1 | 345 s | 345 s |
-| renflux | bias_startup | 18 | 15 s | 24 s |
-| renflux | quiescent | 2 | 26 s | 31 s |
-| active_switch | trim (block mode) | 90 | 7 s | 11 s |
+| renflux | efficiency | 21 | 40 s | 47 s |
+| renflux | startup | 9 | 421 s | 510 s |
+| renflux | trim | 100 | 21 s | 27 s |
+| renflux | model | 1 | 149 s | 149 s |
+| renflux | bias_startup | 18 | 7 s | 9 s |
+| renflux | quiescent | 2 | 10 s | 11 s |
+| active_switch | trim (block mode) | 90 | 2.6 s | 3.2 s |
+| power_pmos | power_pmos_drop | 9 | 0.5 s | 0.6 s |
+| combiner | combiner_drop | 9 | 1.7 s | 1.7 s |
+| phase_gen | phase_gen | 9 | 28 s | 29 s |
 
-The start-up runs dominate: 60 cycles of the extracted core at the tight
-tolerances take about 30 minutes each. CI aims at 30 minutes and takes
-about an hour.
+The testbenches take 125 CPU minutes in all, and the planted faults add their
+reruns, so on two cores of this machine the sign-off needs a little over an
+hour. The start-up
+runs dominate. Side by side on this machine, at tt, the start-up testbench
+(12 kOhm, 60 cycles) and a whole-circuit trim run (1.3 V, nominal sample)
+cost:
+
+| testbench | commit a0a98c1 on its own circuit | decks of a0a98c1 on the drawn circuit | this design |
+|---|---|---|---|
+| startup | 488 s | 1195 s | 438 s |
+| trim | 15.7 s | 38.0 s | 13.6 s |
+
+Against the decks of commit a0a98c1 on the same drawn circuit both cost
+well under half (0.37 and 0.36). Against commit a0a98c1 on its own circuit,
+whose power pfets, combiner and phase generator were schematics, they cost
+0.90 and 0.87, so halving on that basis is not met; it stands in
+signoff/pending, and doc/design_notes.rst records what was tried. Merging
+the drawn fingers, KLU for the start-up testbench and the faster approach of
+each trim ramp were each checked on one case at both settings: the start-up
+figures agreed within 0.001 points with the same gate pulses, and the trim
+reads within 1 uV.
 
 ### Open items
 
-signoff/pending is empty: every row, cell and fault of the specification is
-built, and every row is met.
+signoff/pending holds the two CPU items above and nothing else: every row,
+cell and fault of the specification is built, and every row is met.
 
 ## Running it
 
@@ -159,23 +205,24 @@ Magic, netgen, KLayout, Python 3 with the packages in requirements.txt, and
 its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in signoff/pending.
 
-On a fresh machine, this draws the active switch and runs the whole rectifier
+On a fresh machine, this draws the four cells and runs the whole rectifier
 at typical into 12 kOhm, printing PCE and VCE (a few minutes):
 
 ```
 make typical
 ```
 
-This runs the tests and the whole sign-off of both configurations (the
+This runs the tests and the whole sign-off of the five configurations (the
 command that CI runs):
 
 ```
 make test
 ```
 
-`make unit` runs only the unit tests, `make layout` draws active_switch into
-build/layout/, and `make records`, `make crossings`, `make mismatch`,
-`make sweeps`, `make minimum` and `make noise` repeat the runs that stay
+`make unit` runs only the unit tests, `make layout` draws the four cells into
+build/layout/ and merges the fingers of the drawn cells for the whole-circuit
+runs, and `make records`, `make crossings`, `make mismatch`, `make sweeps`,
+`make minimum`, `make below` and `make noise` repeat the runs that stay
 outside CI (see doc/design_review.rst and doc/datasheet.rst). `make sweeps`
 also redraws the datasheet's plots.
 
@@ -185,10 +232,10 @@ also redraws the datasheet's plots.
 |---|---|
 | xschem/ | leaf cells (power_pmos, combiner, active_switch with comparator and trim_dac, phase_gen) |
 | spice/ | the SPICE top level with estimated wire loads |
-| layout/ | the Magic script of active_switch and its three pieces |
+| layout/ | the Magic scripts of the four drawn cells (active_switch with its three pieces) |
 | benches/ | whole-circuit testbenches, bias_startup, and block testbenches in benches/blocks/ |
-| renflux/ | waveform measurements, the trim routine, the loss model with its testbench and sweeps, and the CPU table |
+| renflux/ | waveform measurements, the trim routine, the finger merging of drawn cells, the loss model with its testbench and sweeps, and the CPU table |
 | signoff/ | sign-off configurations, the locked limits and the open items |
-| records/ | the configuration of the crossings runs and the records of the sweeps and the least input |
+| records/ | the configuration of the crossings runs and the records of the sweeps, the least input and the runs below the supply range |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, the layout picture and the sweep plots |
