@@ -56,8 +56,8 @@ configurations (renflux, active_switch, power_pmos, combiner, phase_gen) on
 the sources of commit e9728b6. Every verdict is SIGNOFF PASS. The CI run of
 commit 74e6c70 (`.ci/run` in a fresh clone with an empty HOME, which runs
 `make test`) gave the same figures and the same five verdicts in about
-20 minutes of wall time on 8 cores; commit 74e6c70 changes only documents
-and comments against e9728b6. In every
+20 minutes of wall time on 8 cores. Against e9728b6, commit 74e6c70 changes
+only documents, comments, the open items and the clean step of .ci/run. In every
 whole-circuit row all four cells run from their extracted layouts
 (capacitance only, the fingers of the power cells merged into one device
 each) and are joined by the SPICE top level with estimated wire loads
