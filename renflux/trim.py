@@ -234,6 +234,24 @@ def reach_used(offset, trips):
     return offset / reach
 
 
+def drain_points(vdd, bottom, knee, top):
+    """Drain waveform of one read, with its step, ramp, slow-ramp and stop times.
+
+    The drain is armed at VREC, stepped down, held closed, then ramped fast
+    to the knee and slowly on. A knee at the step leaves out the fast part,
+    because ngspice warns of a PWL point repeated at the same time.
+    """
+    step_time = ARM_S
+    ramp_start = step_time + EDGE_S + HOLD_S
+    slow_start = ramp_start + (knee - bottom) / FAST_RAMP_V_PER_S
+    stop = slow_start + (top - knee) / RAMP_V_PER_S
+    points = [(0, vdd), (step_time, vdd), (step_time + EDGE_S, bottom), (ramp_start, bottom)]
+    if knee > bottom:
+        points.append((slow_start, knee))
+    points += [(stop, top), (stop + 1, top)]
+    return points, step_time, ramp_start, slow_start, stop
+
+
 def pwl(points):
     return "[ " + " ".join(f"{value:.9g}" for point in points for value in point) + " ]"
 
@@ -393,14 +411,9 @@ class Bench:
         if not bottom <= knee < top:
             raise MeasureError(f"ramp knee {knee * 1e3:.2f} mV lies outside the ramp")
 
-        # Arm at VREC, step down, hold closed, then ramp fast to the knee and slowly on
         started = time.monotonic()
-        step_time = ARM_S
-        ramp_start = step_time + EDGE_S + HOLD_S
-        slow_start = ramp_start + (knee - bottom) / FAST_RAMP_V_PER_S
-        stop = slow_start + (top - knee) / RAMP_V_PER_S
-        drain = pwl([(0, vdd), (step_time, vdd), (step_time + EDGE_S, bottom), (ramp_start, bottom),
-                     (slow_start, knee), (stop, top), (stop + 1, top)])
+        points, step_time, ramp_start, slow_start, stop = drain_points(vdd, bottom, knee, top)
+        drain = pwl(points)
         # Change temperature in the running process to keep its mismatch draw.
         # Reads at 70 C agree to every digit with a process started at 70 C.
         commands = [f"option temp={temp:g}", f"alter vrec dc = {vdd:.9g}",

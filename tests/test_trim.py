@@ -306,6 +306,21 @@ def test_trip_point_on_two_slopes():
     assert trim.trip_point(data, "vin", "gate1", STEP_TIME, RAMP_START) == pytest.approx(-4.5e-3, abs=0.1e-3)
 
 
+def test_drain_points():
+    print("a knee above the step adds the fast part, a knee at the step leaves it out")
+    points, step_time, ramp_start, slow_start, stop = trim.drain_points(VREC, -10e-3, -4e-3, 2e-3)
+    times = [moment for moment, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert (slow_start, -4e-3) in points
+    assert slow_start - ramp_start == pytest.approx(6e-3 / trim.FAST_RAMP_V_PER_S)
+    assert stop - slow_start == pytest.approx(6e-3 / trim.RAMP_V_PER_S)
+    points, _, ramp_start, slow_start, stop = trim.drain_points(VREC, -10e-3, -10e-3, 2e-3)
+    times = [moment for moment, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert slow_start == ramp_start and len(points) == 6
+    assert stop - ramp_start == pytest.approx(12e-3 / trim.RAMP_V_PER_S)
+
+
 def test_read_repeats_an_early_opening_on_a_slow_ramp():
     print("a read that opens on the fast part is repeated with no fast part")
     calls = []
