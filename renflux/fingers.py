@@ -46,20 +46,24 @@ def merge_subcircuit(lines):
         first, second = sorted((drain, source))
         key = (match["model"], match["gate"], match["body"], values["l"], values["w"], first, second)
         device = devices.setdefault(key, {"name": match["name"], "width": 0.0, "fingers": 0,
-                                          "area": {first: 0.0, second: 0.0},
-                                          "perimeter": {first: 0.0, second: 0.0}})
+                                          "area": [0.0, 0.0], "perimeter": [0.0, 0.0]})
         device["width"] += values["w"]
         device["fingers"] += 1
-        device["area"][drain] += values["ad"]
-        device["area"][source] += values["as"]
-        device["perimeter"][drain] += values["pd"]
-        device["perimeter"][source] += values["ps"]
+
+        # Sum each net's diffusion on its own side; a device with both
+        # diffusions on one net keeps them apart as drain and source.
+        drain_side = 0 if drain == first else 1
+        source_side = 1 if drain == source else 1 - drain_side
+        device["area"][drain_side] += values["ad"]
+        device["area"][source_side] += values["as"]
+        device["perimeter"][drain_side] += values["pd"]
+        device["perimeter"][source_side] += values["ps"]
 
     merged = []
     for (model, gate, body, length, _, first, second), device in devices.items():
         merged.append(f"{device['name']} {first} {gate} {second} {body} {model} "
-                      f"ad={device['area'][first]:.6g} pd={device['perimeter'][first]:.6g} "
-                      f"as={device['area'][second]:.6g} ps={device['perimeter'][second]:.6g} "
+                      f"ad={device['area'][0]:.6g} pd={device['perimeter'][0]:.6g} "
+                      f"as={device['area'][1]:.6g} ps={device['perimeter'][1]:.6g} "
                       f"w={device['width']:.6g} l={length:.6g} nf={device['fingers']}")
     return merged, others
 

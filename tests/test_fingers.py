@@ -43,6 +43,20 @@ def test_fingers_of_one_device_become_one():
     assert values["ps"] == pytest.approx(8 + 20.58 + 20.58)
 
 
+def test_device_on_one_net_keeps_its_diffusions_apart():
+    print("a capacitor with drain and source on one net sums each side once")
+    text = """* capacitor
+.subckt cap D S
+X0 S D S S sky130_fd_pr__pfet_01v8 ad=1.5 pd=10 as=2.5 ps=12 w=10 l=10
+X1 S D S S sky130_fd_pr__pfet_01v8 ad=2.5 pd=12 as=1.5 ps=10 w=10 l=10
+.ends
+"""
+    (_, _, _, _, values), = devices(fingers.merge(text))
+    assert values["ad"] == pytest.approx(4.0) and values["as"] == pytest.approx(4.0)
+    assert values["pd"] == pytest.approx(22.0) and values["ps"] == pytest.approx(22.0)
+    assert values["w"] == pytest.approx(20.0) and values["nf"] == 2
+
+
 def test_spice_suffixes_are_read():
     print("a perimeter written with a SPICE suffix is summed in units")
     text = FOUR_FINGERS.replace("ps=8 w=20", "ps=1.2k w=20")
