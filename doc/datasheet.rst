@@ -158,8 +158,12 @@ Performance
 -----------
 
 Every locked row of the specification holds at every corner and load. The
-figures below come from `signoff run --release` of the five configurations
-on the sources of commit e9728b6 (every verdict SIGNOFF PASS). In every
+figures below come from the CI run of commit 8423004 (`signoff run` of the
+five configurations, every verdict SIGNOFF PASS). `signoff run --release`
+of commit e9728b6 gave the same verdicts and figures that differ only in
+the fourth digit, except the quiescent draw (0.63 uA) and the model's
+error (+0.07 points), before the finger merging stopped doubling the
+diffusion of the phase generator's capacitors. In every
 whole-circuit row all four cells are simulated from their extracted layouts
 (capacitance only), the power cells with their fingers merged, and joined by
 the SPICE top level with its estimated wire loads; "extracted circuit" in the
@@ -197,7 +201,7 @@ unless a row names other supplies.
    * - reverse charge, worst switch and cycle, 9 kOhm (reverse_charge)
      - at most 2%
      - extracted circuit
-     - 2.3e-5%
+     - 2.2e-5%
      - 3.1e-5%
      - 4e-7%
      - 2.00 points
@@ -323,17 +327,17 @@ unless a row names other supplies.
    * - quiescent draw at 1.3 V (quiescent)
      - at most 8 uA at tt
      - extracted circuit
-     - 0.63 uA
+     - 0.61 uA
      - 
      - 
-     - 7.37 uA
+     - 7.39 uA
    * - model PCE less transistor PCE, 12 kOhm (model_pce)
      - within 3 points at tt
      - model, against the extracted circuit
-     - +0.07 points
+     - +0.09 points
      - 
      - 
-     - 2.93 points
+     - 2.91 points
    * - PCE, 12 kOhm, stretch (pce_stretch)
      - at least 80% at tt
      - extracted circuit
@@ -380,7 +384,7 @@ and the edges of the trimmed band, with the same sources.
    * - reverse charge, both codes three steps late (11), 15 kOhm (reverse_charge_late_code)
      - at most 2%
      - extracted circuit
-     - 0.81%
+     - 0.82%
      - 0.62%
      - 1.16%
      - 0.84 points
@@ -504,10 +508,10 @@ supply and current, the on-resistance, trip point and delays of the extracted
 active_switch from a drain ramp driven as the transducer drives it, the
 switch's body diode, and the control draw from the quiescent testbench.
 
-At tt and 12 kOhm the model's testbench (in the release run above, with
-every cell extracted) gives the split below. The model's PCE is 97.71%
-against 97.64% from the transistor transient of the same run, so it errs by
-+0.07 points (row model_pce, limit 3 points). Its VCE is 97.96% against
+At tt and 12 kOhm the model's testbench (in the CI run above, with every
+cell extracted) gives the split below. The model's PCE is 97.73% against
+97.64% from the transistor transient of the same run, so it errs by
++0.09 points (row model_pce, limit 3 points). Its VCE is 97.96% against
 97.64%.
 
 .. list-table::
@@ -516,11 +520,11 @@ against 97.64% from the transistor transient of the same run, so it errs by
    * - share of the input power (model, tt, 12 kOhm)
      - points
    * - output (PCE)
-     - 97.71
+     - 97.73
    * - nfet switch conduction (65 Ohm)
      - 1.19
-   * - quiescent draw of the control (0.63 uA)
-     - 0.57
+   * - quiescent draw of the control (0.61 uA)
+     - 0.55
    * - combiner pair conduction (20 Ohm at 200 uA)
      - 0.37
    * - pfet conduction (5.9 Ohm at 200 uA)
@@ -746,7 +750,7 @@ own Magic script in layout/, with a p-tap guard ring on VSS and its pins on
 the boundary. Both switches are instances of active_switch, so the drawn
 cells add up to 26943 um2 (0.027 mm2). The cells are joined by the SPICE top
 level, whose wires carry estimated loads. The areas are the figures
-CELL.area_um2 of the release run.
+CELL.area_um2 of the release run of commit e9728b6.
 
 .. list-table::
    :header-rows: 1

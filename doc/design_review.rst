@@ -220,10 +220,10 @@ of commit e9728b6, with every cell from its extracted layout.
 Status of every row
 -------------------
 
-The status of each row of the five configurations after `signoff run
---release` on the sources of commit e9728b6, with every cell from its
-extracted layout and the SPICE top level. All five verdicts are SIGNOFF
-PASS. signoff/pending holds only the two CPU items of R22, which no
+The status of each row of the five configurations after the CI run of
+commit 8423004, with every cell from its extracted layout and the SPICE top
+level. All five verdicts are SIGNOFF PASS, as in `signoff run --release` of
+commit e9728b6. signoff/pending holds only the two CPU items of R22, which no
 configuration checks. The figures at every corner and load are in the
 datasheet.
 
@@ -278,11 +278,11 @@ datasheet.
    * - quiescent
      - at most 8 uA at tt and 1.3 V
      - met
-     - 0.63 uA
+     - 0.61 uA
    * - model_pce
      - within 3 points at tt
      - met
-     - +0.07 points (model 97.71%, transistors 97.64%)
+     - +0.09 points (model 97.73%, transistors 97.64%)
    * - pce_stretch, vce_stretch
      - at least 80% and 97% at tt
      - met (stretch)

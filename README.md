@@ -51,13 +51,15 @@ charges through the pfets and the nfet body diodes.
 
 ## Results
 
-The figures below come from `signoff run --release` of the five
-configurations (renflux, active_switch, power_pmos, combiner, phase_gen) on
-the sources of commit e9728b6. Every verdict is SIGNOFF PASS. The CI run of
-commit 74e6c70 (`.ci/run` in a fresh clone with an empty HOME, which runs
-`make test`) gave the same figures and the same five verdicts in about
-20 minutes of wall time on 8 cores. Against e9728b6, commit 74e6c70 changes
-only documents, comments, the open items and the clean step of .ci/run. In every
+The figures below come from the CI run of commit 8423004 (`.ci/run` in a
+fresh clone with an empty HOME, which runs `make test` and so `signoff run`
+on the five configurations renflux, active_switch, power_pmos, combiner and
+phase_gen), about 20 minutes of wall time on 8 cores. Every verdict is
+SIGNOFF PASS. `signoff run --release` of commit e9728b6 gave the same five
+verdicts; its figures differ from these only in the fourth digit, except the
+quiescent draw (0.63 against 0.61 uA) and the model's error (+0.07 against
++0.09 points), because commit 8423004 stopped the finger merging from
+doubling the diffusion of the phase generator's capacitors. In every
 whole-circuit row all four cells run from their extracted layouts
 (capacitance only, the fingers of the power cells merged into one device
 each) and are joined by the SPICE top level with estimated wire loads
@@ -81,12 +83,12 @@ noise estimate and the written trim procedure.
 | cycles to 90% from an empty Crec, 9 / 12 / 15 kOhm | at most 60 | 19 / 21 / 23 | 19 / 21 / 24 | 18 / 20 / 22 | 36 cycles | extracted circuit |
 | output after a cold start, 12 kOhm | at least 1.2 V at tt | 1.297 V | | | 97 mV | extracted circuit |
 | bias current 1 ms after 90% of vdd over settled, 10 us and 10 ms ramps, 0.9 to 1.6 V | at least 90% | 99.87% | 99.85% | 99.90% | 9.85 points | extracted block |
-| quiescent draw at 1.3 V | at most 8 uA at tt | 0.63 uA | | | 7.37 uA | extracted circuit |
+| quiescent draw at 1.3 V | at most 8 uA at tt | 0.61 uA | | | 7.39 uA | extracted circuit |
 | trimmed offset, 10 samples, 0.9 / 1.3 / 1.6 V, both comparators | within 3 mV | -0.74 to +0.69 mV | -0.86 to +0.57 mV | -0.61 to +1.10 mV | 1.90 mV | extracted circuit |
 | trimmed offset, block alone, 10 samples, 0.9 / 1.3 / 1.6 V | within 3 mV | -0.47 to +0.71 mV | -0.41 to +0.68 mV | -0.61 to +0.78 mV | 2.22 mV | extracted block |
 | untrimmed offset, 10 samples, both comparators | reported | -3.64 to +2.32 mV | | | | extracted circuit |
 | trim reach used, mean and 3 sigma, comparator 1 / 2 | within 1 | -0.55 to +0.45 / -0.72 to +0.65 | | | 0.28 | extracted circuit |
-| reverse charge, both codes three steps late (11), 15 kOhm (own row) | at most 2% | 0.81% | 0.62% | 1.16% | 0.84 points | extracted circuit |
+| reverse charge, both codes three steps late (11), 15 kOhm (own row) | at most 2% | 0.82% | 0.62% | 1.16% | 0.84 points | extracted circuit |
 | gate pulses, both codes three steps early (5), 9 and 15 kOhm (own row) | exactly 1 | 1 | 1 | 1 | none lost | extracted circuit |
 | forward charge with the gate on, codes three steps early, 9 and 15 kOhm (own row) | at least 95% | 99.96% | 99.97% | 99.94% | 4.94 points | extracted circuit |
 | drop of each input pfet at 300 uA, gate drive 0.9 / 1.3 / 1.6 V (own row) | at most 12 mV | 6.56 / 1.73 / 1.16 mV | 11.41 / 2.06 / 1.29 mV | 3.68 / 1.45 / 1.05 mV | 0.59 mV | extracted block |
@@ -94,7 +96,7 @@ noise estimate and the written trim procedure.
 | non-overlap of P1B and P2B, 0.9 to 1.6 V (own row) | 0.3 to 5 us | 0.78 to 2.54 us | 0.98 to 4.03 us | 0.52 to 1.44 us | 0.22 us | extracted block |
 | PCE into 12 kOhm, stretch | at least 80% at tt | 97.64% | | | 17.6 points | extracted circuit |
 | VCE into 12 kOhm, stretch | at least 97% at tt | 97.64% | | | 0.64 points | extracted circuit |
-| model PCE less transistor PCE, 12 kOhm | within 3 points at tt | +0.07 points | | | 2.93 points | model against extracted circuit |
+| model PCE less transistor PCE, 12 kOhm | within 3 points at tt | +0.09 points | | | 2.91 points | model against extracted circuit |
 
 The last cycle of the cold start at tt and 12 kOhm has a PCE of 97.68% and a
 VCE of 97.96%. The design threshold of the trim is -0.5864 mV (mid code, no
@@ -118,19 +120,19 @@ sources of commit e9728b6, extracted circuit; table in the datasheet).
 
 The loss model (renflux/model.py) takes its parameters from block
 simulations of the same run at the same corner and splits the input power at
-tt and 12 kOhm as follows (model testbench of the same release run).
+tt and 12 kOhm as follows (model testbench of the same CI run).
 
 | share of the input power (model, tt, 12 kOhm) | points |
 |---|---|
-| output (PCE) | 97.71 |
+| output (PCE) | 97.73 |
 | nfet switch conduction (65 Ohm) | 1.19 |
-| quiescent draw (0.63 uA) | 0.57 |
+| quiescent draw (0.61 uA) | 0.55 |
 | combiner pair conduction (20 Ohm) | 0.37 |
 | pfet conduction (5.9 Ohm) | 0.11 |
 | top-level wires (3.5 Ohm) | 0.06 |
 | turn-on undershoot, gate charge, reverse charge, body diode | under 0.002 |
 
-The model's PCE exceeds the transistors' 97.64% by 0.07 points. The sweeps of
+The model's PCE exceeds the transistors' 97.64% by 0.09 points. The sweeps of
 load and Ip in the datasheet (`make sweeps`, records/sweeps.toml) were run
 on commit 1481076, before the power cells were widened and drawn, and were
 not repeated.
@@ -141,7 +143,7 @@ not repeated.
 
 The four drawn cells at one scale, left to right (written by
 `make layout-png`); the areas are the figures CELL.area_um2 of the release
-run.
+run of commit e9728b6, unchanged since.
 
 | cell | area | script |
 |---|---|---|
@@ -156,7 +158,7 @@ not yet one drawn cell.
 
 ### CPU time
 
-CPU seconds of each run in the same release run, from ngspice's own analysis
+CPU seconds of each run in the release run of commit e9728b6, from ngspice's own analysis
 time (the trim routine and the model testbench count their ngspice
 processes), on 8 cores, with 23 minutes of wall time for the five
 configurations. CI prints this table for every configuration.
