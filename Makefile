@@ -1,6 +1,6 @@
 # Renflux build and verification
 
-CELLS := power_pmos combiner active_switch phase_gen
+CELLS := power_pmos combiner active_switch phase_gen clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/renflux.toml
 CONFIGS := signoff/renflux.toml signoff/active_switch.toml signoff/power_pmos.toml signoff/combiner.toml signoff/phase_gen.toml

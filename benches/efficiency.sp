@@ -13,8 +13,10 @@ Renflux efficiency at a precharged output
 .csparam last={cycles/freq}
 
 * Precharge Crec to 95% of the lossless output of the transducer, because the
-* output settles with a time constant of tens of cycles.
-.param vstart={0.95*(2*ipeak*rrec/3.14159265)/(1+4*freq*130n*rrec)}
+* output settles with a time constant of tens of cycles. Cap it at 1.55 V,
+* because at high currents and light loads that output lies far above the
+* rating of the devices, where the output clamp holds VREC.
+.param vstart={min(0.95*(2*ipeak*rrec/3.14159265)/(1+4*freq*130n*rrec), 1.55)}
 
 * transducer
 Isource XN XP sin(0 {ipeak} {freq})

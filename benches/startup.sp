@@ -9,7 +9,8 @@ Renflux cold start from an empty Crec
 .param rrec=12k
 .param freq=120
 .param ipeak=300u
-
+.param cycles=60
+.csparam last={(cycles + 0.084)/freq}
 
 * transducer
 Isource XN XP sin(0 {ipeak} {freq})
@@ -60,7 +61,7 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 
 .control
 set num_threads=1
-save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
+save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n) v(xdut.xcore.vdc1) v(xdut.xcore.vdc2)
 
 * Raise gmin for the cold start. With every control block unpowered and the
 * drains below VSS, the default 1e-12 S took about 5 minutes for the first
@@ -73,11 +74,12 @@ option gmin=1e-10
 * gate pulses.
 option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
 
-* Run 60 cycles and the 30 degrees at which measured cycles start.
-tran 1u 500.7m 0 20u uic
+* Run the given number of cycles and the 30 degrees at which measured cycles
+* start (500.7 ms for 60 cycles).
+tran 1u $&last 0 20u uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
+wrdata startup.dat v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n) v(xdut.xcore.vdc1) v(xdut.xcore.vdc2)
 
 * Report the analysis time for the CPU table
 rusage time

@@ -28,7 +28,7 @@ def main(argv=None):
                 data = read_wrdata(args.data, rectifier.EFFICIENCY_VECTORS)
                 figures = rectifier.efficiency(data, rrec, crec, freq, args.settle, outputs=True)
             else:
-                data = read_wrdata(args.data, rectifier.VECTORS)
+                data = read_wrdata(args.data, rectifier.STARTUP_VECTORS)
                 figures = rectifier.startup(data, rrec, crec, freq)
         print_figures(figures)
     except MeasureError as error:

@@ -25,6 +25,10 @@ VECTORS = ["v(vip)", "v(vin)", "v(vrec)", "v(gate1)", "v(gate2)", "i(vsense_p)",
 # testbench also writes so that their rise above VREC can be read
 OUTPUTS = ["v(xdut.xcore.vdc1)", "v(xdut.xcore.vdc2)"]
 EFFICIENCY_VECTORS = VECTORS + OUTPUTS
+STARTUP_VECTORS = VECTORS + OUTPUTS
+
+# The nodes that the output clamp must hold within their rating
+PINS = ["v(vip)", "v(vin)"] + OUTPUTS
 
 
 def switch_currents(data, switch):
@@ -85,6 +89,21 @@ def input_excess_mv(data, start, stop):
     return 1e3 * float(np.max(highest[inside] - data["v(vrec)"][inside]))
 
 
+def extremes(data):
+    """Highest VREC and the highest and lowest of VIP, VIN, VDC1 and VDC2, in V.
+
+    They are read over the whole run from its first sample, settling cycles
+    included, because the rating holds at every moment.
+    """
+    missing = [name for name in ["v(vrec)"] + PINS if name not in data]
+    if missing:
+        raise MeasureError(f"missing vectors {', '.join(missing)}")
+    pins = np.array([data[name] for name in PINS])
+    return [("vrec_max_v", float(np.max(data["v(vrec)"]))),
+            ("pin_max_v", float(np.max(pins))),
+            ("pin_min_v", float(np.min(pins)))]
+
+
 def power_figures(data, rrec, crec, start, stop):
     """PCE and VCE in percent over [start, stop)."""
     time = data["time"]
@@ -107,8 +126,9 @@ def power_figures(data, rrec, crec, start, stop):
 def efficiency(data, rrec, crec, freq, settle_cycles, outputs=False):
     """Figures of the efficiency testbench, as (name, value) pairs in print order.
 
-    With outputs, the mean output and the rise of the inputs and pfet
-    outputs above VREC are added, which needs OUTPUTS in data.
+    With outputs, the mean output, the rise of the inputs and pfet outputs
+    above VREC and the extremes of the whole run are added, which needs
+    OUTPUTS in data.
     """
     count = whole_cycles(data["time"], freq, PHASE_DEG) - settle_cycles
     if count < 1:
@@ -127,31 +147,37 @@ def efficiency(data, rrec, crec, freq, settle_cycles, outputs=False):
     if outputs:
         figures.append(("vrec_v", mean(data["time"], data["v(vrec)"], start, stop)))
         figures.append(("input_excess_mv", input_excess_mv(data, start, stop)))
+        figures += extremes(data)
     return figures
 
 
 def startup(data, rrec, crec, freq, settled_pct=0.5, active_cycles=5):
-    """Figures of the start-up testbench.
+    """Figures of the start-up testbench, with the extremes of the whole run.
 
-    cycles_to_90 reads 999 when the output has not settled over the last
-    active_cycles cycles, never reaches 90% of the last cycle's mean, or the
-    switches are not closing exactly once a cycle at the end of the run (a
-    rectifier left in passive operation settles too, but lower).
+    cycles_to_90 reads 999 when the run holds fewer than active_cycles + 1
+    whole cycles, the output has not settled over the last active_cycles
+    cycles, never reaches 90% of the last cycle's mean, or the switches are
+    not closing exactly once a cycle at the end of the run (a rectifier left
+    in passive operation settles too, but lower). A short run that has not
+    settled thus still gives its extremes.
     """
     time = data["time"]
     vrec = data["v(vrec)"]
     count = whole_cycles(time, freq, PHASE_DEG)
-    if count < active_cycles + 1:
-        raise MeasureError("the run is too short for a start-up figure")
+    if count < 1:
+        raise MeasureError("the run holds no whole cycle")
     cycles = cycle_bounds(freq, 0, count, PHASE_DEG)
     means = [mean(time, vrec, *cycle) for cycle in cycles]
     final = means[-1]
+    if final <= 0:
+        raise MeasureError(f"the output is {final:.3g} V in the last cycle")
     figures = [("vrec_v", final)]
     last = cycles[-active_cycles:]
     spread = 100.0 * (max(means[-active_cycles:]) - min(means[-active_cycles:])) / final
     pulses = [gate_pulses(data, switch, *cycle) for switch in range(2) for cycle in last]
     reached = np.nonzero(vrec >= 0.9 * final)[0]
-    if spread > settled_pct or any(pulse != 1 for pulse in pulses) or len(reached) == 0:
+    short = count < active_cycles + 1
+    if short or spread > settled_pct or any(pulse != 1 for pulse in pulses) or len(reached) == 0:
         cycles_to_90 = 999
     else:
         cycles_to_90 = int(math.ceil(time[reached[0]] * freq))
@@ -161,7 +187,7 @@ def startup(data, rrec, crec, freq, settled_pct=0.5, active_cycles=5):
     worst = max(reverse_pct(data, switch, *cycles[-1]) for switch in range(2))
     figures += [("startup_pce_pct", pce), ("startup_vce_pct", vce), ("startup_reverse_pct", worst),
                 ("startup_gate_pulses_min", min(pulses)), ("startup_gate_pulses_max", max(pulses))]
-    return figures
+    return figures + extremes(data)
 
 
 def quiescent(data, freq, settle_cycles):

@@ -283,8 +283,9 @@ def test_measure_command_end_to_end(tmp_path, capsys):
     printed = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
     assert printed[0].startswith("pce_pct = ")
     assert sum(line.startswith("gate_pulses = 1") for line in printed) == 6
-    assert printed[-2].startswith("vrec_v = 1.25")
-    assert printed[-1].startswith("input_excess_mv = ")
+    assert printed[-5].startswith("vrec_v = 1.25")
+    assert printed[-4].startswith("input_excess_mv = ")
+    assert [line.split(" = ")[0] for line in printed[-3:]] == ["vrec_max_v", "pin_max_v", "pin_min_v"]
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
@@ -305,3 +306,126 @@ def test_missing_or_garbled_input_fails(tmp_path):
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([data[name] for name in names]), fmt="%.9e")
     assert measure.main(["efficiency", str(path), "--rrec", "12k"]) == 1
+
+
+def spike(data, name, value, moment):
+    """Set one node to value at the sample nearest to moment."""
+    data[name] = data[name].copy()
+    data[name][int(np.argmin(np.abs(data["time"] - moment)))] = value
+
+
+def test_extremes_known_values():
+    print("highest VREC and highest and lowest pin read on their own nodes")
+    data = synthetic()
+    spike(data, "v(vrec)", 1.9, 2.3 * PERIOD)
+    spike(data, "v(vip)", 2.05, 3.3 * PERIOD)
+    spike(data, "v(vin)", -0.7, 3.8 * PERIOD)
+    figures = dict(rectifier.extremes(data))
+    assert figures["vrec_max_v"] == pytest.approx(1.9, abs=1e-9)
+    assert figures["pin_max_v"] == pytest.approx(2.05, abs=1e-9)
+    assert figures["pin_min_v"] == pytest.approx(-0.7, abs=1e-9)
+    # A high VREC alone is not a pin's excursion.
+    plain = synthetic()
+    spike(plain, "v(vrec)", 2.5, 2.3 * PERIOD)
+    figures = dict(rectifier.extremes(plain))
+    assert figures["vrec_max_v"] == pytest.approx(2.5, abs=1e-9)
+    assert figures["pin_max_v"] == pytest.approx(1.301, abs=1e-6)
+    assert figures["pin_min_v"] == pytest.approx(-1e-3, abs=1e-9)
+
+
+def test_extremes_of_each_pin():
+    print("each of VIP, VIN, VDC1 and VDC2 read for the highest and the lowest value")
+    for index, name in enumerate(rectifier.PINS):
+        data = synthetic()
+        spike(data, name, 1.9 + 0.01 * index, (2.2 + 0.4 * index) * PERIOD)
+        spike(data, name, -0.6 - 0.01 * index, (2.4 + 0.4 * index) * PERIOD)
+        figures = dict(rectifier.extremes(data))
+        assert figures["pin_max_v"] == pytest.approx(1.9 + 0.01 * index, abs=1e-9)
+        assert figures["pin_min_v"] == pytest.approx(-0.6 - 0.01 * index, abs=1e-9)
+        assert figures["vrec_max_v"] == pytest.approx(1.25, abs=1e-9)
+
+
+def test_extremes_worst_pin_in_both_orders():
+    print("worst pin picked with either output the higher and either input the lower")
+    first, second = rectifier.OUTPUTS
+    for high in ((1.85, 1.92), (1.92, 1.85)):
+        data = synthetic()
+        spike(data, first, high[0], 2.6 * PERIOD)
+        spike(data, second, high[1], 3.1 * PERIOD)
+        assert dict(rectifier.extremes(data))["pin_max_v"] == pytest.approx(1.92, abs=1e-9)
+    for low in ((-0.4, -0.75), (-0.75, -0.4)):
+        data = synthetic()
+        spike(data, "v(vip)", low[0], 2.6 * PERIOD)
+        spike(data, "v(vin)", low[1], 3.1 * PERIOD)
+        assert dict(rectifier.extremes(data))["pin_min_v"] == pytest.approx(-0.75, abs=1e-9)
+
+
+def test_extremes_cover_the_whole_run():
+    print("extremes read from the first sample to the last, settling cycles included")
+    data = synthetic()
+    spike(data, "v(vrec)", 1.95, 0.0)
+    spike(data, rectifier.OUTPUTS[1], 2.2, 0.0)
+    spike(data, "v(vin)", -0.78, data["time"][-1])
+    figures = dict(rectifier.efficiency(data, 12e3, 10e-6, FREQ, 2, outputs=True))
+    assert figures["vrec_max_v"] == pytest.approx(1.95, abs=1e-9)
+    assert figures["pin_max_v"] == pytest.approx(2.2, abs=1e-9)
+    assert figures["pin_min_v"] == pytest.approx(-0.78, abs=1e-9)
+    # The measured cycles alone see neither spike at the start.
+    assert figures["vrec_v"] == pytest.approx(1.25, rel=1e-6)
+    assert figures["input_excess_mv"] == pytest.approx(51.0, abs=0.5)
+
+
+def test_extremes_missing_vector_fails():
+    print("a missing pin or VREC gives no extreme")
+    for name in ["v(vrec)"] + rectifier.PINS:
+        data = synthetic()
+        del data[name]
+        with pytest.raises(MeasureError, match="missing"):
+            rectifier.extremes(data)
+
+
+def test_startup_prints_extremes():
+    print("start-up extremes over the whole run, settled and short unsettled runs")
+    data = startup_data()
+    spike(data, "v(vip)", -0.72, 0.0)
+    spike(data, rectifier.OUTPUTS[0], 1.97, 30.4 * PERIOD)
+    figures = dict(rectifier.startup(data, 12e3, 10e-6, FREQ))
+    assert figures["cycles_to_90"] < 999
+    assert figures["vrec_max_v"] == pytest.approx(float(np.max(data["v(vrec)"])), abs=1e-12)
+    assert figures["pin_max_v"] == pytest.approx(1.97, abs=1e-9)
+    assert figures["pin_min_v"] == pytest.approx(-0.72, abs=1e-9)
+    # A cold start of ten cycles that is still rising fails its count but keeps its extremes.
+    rising = startup_data(final=3.0, tau=0.4, cycles=10)
+    figures = dict(rectifier.startup(rising, 10e6, 10e-6, FREQ))
+    assert figures["cycles_to_90"] == 999
+    assert figures["vrec_max_v"] == pytest.approx(3.0 * (1 - math.exp(-rising["time"][-1] / 0.4)), rel=1e-9)
+    # Shorter than the settling window
+    short = dict(rectifier.startup(startup_data(final=3.0, tau=0.4, cycles=3), 10e6, 10e-6, FREQ))
+    assert short["cycles_to_90"] == 999
+    assert short["pin_min_v"] == pytest.approx(-1e-3, abs=1e-9)
+    # A short run fails its count even where its few cycles look settled.
+    flat = dict(rectifier.startup(startup_data(tau=2e-4, cycles=4), 12e3, 10e-6, FREQ))
+    assert flat["cycles_to_90"] == 999 and flat["startup_settling_pct"] < 0.5
+    with pytest.raises(MeasureError):
+        rectifier.startup(startup_data(final=0.0), 12e3, 10e-6, FREQ)
+
+
+def test_startup_command_end_to_end(tmp_path, capsys):
+    print("start-up measure on a written waveform file, and a missing or garbled one fails")
+    data = startup_data(final=3.0, tau=0.4, cycles=10)
+    spike(data, "v(vin)", -0.65, 1.5 * PERIOD)
+    path = tmp_path / "startup.dat"
+    write_wrdata(path, data)
+    assert measure.main(["startup", str(path), "--rrec", "10meg"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["cycles_to_90"]) == 999
+    assert float(printed["pin_min_v"]) == pytest.approx(-0.65, abs=1e-6)
+    assert float(printed["vrec_max_v"]) == pytest.approx(float(np.max(data["v(vrec)"])), rel=1e-5)
+    # A file written before the pfet outputs were saved lacks them.
+    names = ["time"] + rectifier.VECTORS
+    old = tmp_path / "old_startup.dat"
+    with open(old, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([data[name] for name in names]), fmt="%.9e")
+    assert measure.main(["startup", str(old), "--rrec", "10meg"]) == 1
+    assert measure.main(["startup", str(CASES / "garbled_startup.dat"), "--rrec", "10meg"]) == 1
