@@ -3,7 +3,7 @@
 CELLS := power_pmos combiner active_switch phase_gen clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/renflux.toml
-CONFIGS := signoff/renflux.toml signoff/active_switch.toml signoff/power_pmos.toml signoff/combiner.toml signoff/phase_gen.toml
+CONFIGS := signoff/renflux.toml signoff/active_switch.toml signoff/power_pmos.toml signoff/combiner.toml signoff/phase_gen.toml signoff/clamp.toml
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,9 +19,10 @@ netlist: $(NETLISTS)
 
 # Draw each cell from its Magic script, in a folder of its own, because
 # every run writes the generated device cells where it starts
-DRAWN := active_switch power_pmos combiner phase_gen
+DRAWN := active_switch power_pmos combiner phase_gen clamp
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 build/layout/active_switch.gds: layout/comparator_core.tcl layout/trim_array.tcl layout/switch_output.tcl
+build/layout/clamp.gds: layout/clamp_mirror.tcl layout/clamp_reference.tcl layout/clamp_control.tcl
 build/layout/%.gds: layout/%.tcl
 	rm -rf build/layout/$* $@ build/merged/$*.spice
 	mkdir -p build/layout/$*
@@ -72,6 +73,13 @@ crossings: netlist layout
 # Trim 100 mismatch samples at typical and 1.3 V
 mismatch: netlist layout
 	signoff sim $(CONFIG) trim --corner tt --at vdd=1.3 --samples 100 --out build/mismatch | tee build/mismatch.log
+
+# Trim 100 clamp mismatch samples at typical and 27 C, and record the
+# spread of their onset and release
+.PHONY: clamp-mismatch
+clamp-mismatch: netlist layout
+	signoff sim signoff/clamp.toml clamp --corner tt --at temp=27 --samples 100 --out build/clamp_mismatch | tee build/clamp_mismatch.log
+	$(PYTHON) -m renflux.clamp_mismatch build/clamp_mismatch records/clamp_mismatch.toml
 
 # Estimate the comparator's input-referred noise from .noise on its schematic
 noise: netlist

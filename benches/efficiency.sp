@@ -55,8 +55,25 @@ Rt21d TRIM2_1 0 {pulldown(code2, 1)}
 Rt20u TRIM2_0 VREC {pullup(code2, 0)}
 Rt20d TRIM2_0 0 {pulldown(code2, 0)}
 
+* clamp trim pins
+* The code is that of a nominal part trimmed at 27 C, which the clamp's own
+* rows hold at 13 (tt), 21 (ss) and 7 (ff). The self-supplied IP never uses
+* the corner's block supply otherwise, so here it names the corner.
+.param codec={vdd < 1.1 ? 21 : (vdd > 1.45 ? 7 : 13)}
+Rtc4u TRIMC4 VREC {pullup(codec, 4)}
+Rtc4d TRIMC4 0 {pulldown(codec, 4)}
+Rtc3u TRIMC3 VREC {pullup(codec, 3)}
+Rtc3d TRIMC3 0 {pulldown(codec, 3)}
+Rtc2u TRIMC2 VREC {pullup(codec, 2)}
+Rtc2d TRIMC2 0 {pulldown(codec, 2)}
+Rtc1u TRIMC1 VREC {pullup(codec, 1)}
+Rtc1d TRIMC1 0 {pulldown(codec, 1)}
+Rtc0u TRIMC0 VREC {pullup(codec, 0)}
+Rtc0d TRIMC0 0 {pulldown(codec, 0)}
+Cflag FLAG 0 50f
+
 Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
-+ GATE1 GATE2 renflux
++ GATE1 GATE2 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0 FLAG renflux
 
 .ic v(VREC)={vstart}
 

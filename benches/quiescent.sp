@@ -34,8 +34,16 @@ Rt22 TRIM2_2 0 100k
 Rt21 TRIM2_1 0 100k
 Rt20 TRIM2_0 0 100k
 
+* clamp trim pins at 01101, the code of a nominal part at typical
+Rtc4 TRIMC4 0 100k
+Rtc3 TRIMC3 VDDC 100k
+Rtc2 TRIMC2 VDDC 100k
+Rtc1 TRIMC1 0 100k
+Rtc0 TRIMC0 VDDC 100k
+Cflag FLAG 0 50f
+
 Xdut VIP VIN VREC VDDC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
-+ GATE1 GATE2 renflux_core
++ GATE1 GATE2 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0 FLAG renflux_core
 
 .control
 set num_threads=1

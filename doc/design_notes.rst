@@ -394,3 +394,69 @@ Against the a0a98c1 decks on the drawn circuit the start-up testbench and
 the whole-circuit trim now cost 0.37 and 0.36; against that commit's own
 circuit they cost 0.90 and 0.87, so halving on that basis is not met and
 stands in signoff/pending.
+
+Clamp reference mismatch
+------------------------
+
+A two-transistor reference with one native nfet (0.42/0.5 um) into a
+thick-oxide diode had a flat temperature curve but a mismatch sigma of
+20 mV on its 0.37 V output, five times that at the onset. Eight natives of
+4/0.5 um in series, gates on VSS, act as one long device: sigma fell to
+about 1 mV, the process spread to about 5%, and the current stayed at nA.
+
+Divider current under gmin
+--------------------------
+
+The first divider of regular pfets carried about 0.2 pA at 1.7 V, which is
+the solver's gmin, so its ratio looked exact only because gmin set it. The
+divider now uses lvt pfets of 4/8 um, about 0.15 nA at ss, 0 C and 1.7 V.
+
+Mirror ratios across model bins and fingers
+-------------------------------------------
+
+A hysteresis device of W = 1 um beside mirror devices of 8 and 16 um moved
+the trip point by 84 mV instead of about 12 mV, because the widths fall in
+different model bins. Multi-finger devices were no cure: the kit's model
+gives W = 4 um with two fingers a negative saturation velocity, and
+W = 8 um with four fingers barely twice the current of one 2 um finger.
+Every mirror device is now a separate instance of one 0.5/2 um unit, and
+the shunt uses four 2 um fingers, which hold a valid bin at every corner.
+
+Slow detector from the reference current
+----------------------------------------
+
+A detector that compared the divider against the reference with mirror
+currents taken from the reference itself switched only after about 2 ms at
+ss and 0 C, where that current is near 0.2 nA, and its slow ramp showed
+40 mV of false hysteresis. The input pair now takes its tail from an nfet
+whose gate sits at 2/5 of VDDC, which gives a few nA at 0.9 V and tens of
+nA near the onset. The second stage uses the mirror's unit device, so it
+trips where Y meets the diode voltage at every corner.
+
+Clamp glitch at power-up
+------------------------
+
+On a 10 us supply ramp the shunt closed for about 2 us once the bias
+started, because the Y side of the pair charged its small node before the
+20 diode units of the mirror had any gate voltage. Capacitors that pushed
+REF up and TAP down during ramps cured the ramp but slowed the release
+after a step to about 400 us at ss and 0 C, because REF decays on its own
+current. They were removed, and a 0.8 pF MIM capacitor on Y now holds it
+low while the mirror charges, with onset and release delays of 8 to 40 us.
+
+Clamp output at a low supply
+----------------------------
+
+At ff, 70 C and about 0.5 V the second stage had no pull-up, since its
+bias had not started, and leakage pulled YB low, so the shunt closed and
+drew 4 uA. A fifth of the reference current, which exists from about
+0.5 V, now holds YB high through its own pfet mirror (MG3 to MG5).
+
+Raised gmin in the start-up testbench
+-------------------------------------
+
+The start-up testbench raised gmin to 1e-10 S to pass the first half cycle
+quickly. On the clamp's reference, which carries about 0.1 nA at ss and
+0 C, that conductance pulled REF from 0.32 to 0.29 V, and the whole circuit
+clamped at 1.57 V. The testbench now keeps the default gmin: with KLU, the
+first six cycles at tt and 12 kOhm take 15 s of CPU.

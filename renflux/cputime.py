@@ -7,9 +7,9 @@ from collections import defaultdict
 from pathlib import Path
 
 # ngspice's `rusage totaltime` in a deck, and the own line of the trim
-# routine and of the model testbench
+# routine, the clamp's onset bench and the model testbench
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
-COMMAND = re.compile(r"^(?:trim|model): ngspice used ([0-9.]+) s of CPU", re.M)
+COMMAND = re.compile(r"^(?:trim|clamp|model): ngspice used ([0-9.]+) s of CPU", re.M)
 
 
 class TimeError(Exception):

@@ -11,9 +11,18 @@ from renflux.waveform import MeasureError
 # Angle points of one half cycle
 POINTS = 20001
 
-# Steady state: bisection steps on the output, passes for its ripple
+# Steady state: bisection steps on the output, passes for its ripple, and
+# passes for a clamped output and its mean
 BISECTION_STEPS = 60
 RIPPLE_PASSES = 12
+CLAMP_PASSES = 40
+
+# Widest clamp hysteresis that the model accepts
+CLAMP_HYSTERESIS_V = 0.1
+
+# A clamped half cycle may fall this far short of reaching the band, where
+# the surplus vanishes at the edge of the clamped range
+CLAMP_SHORTFALL_V = 1e-4
 
 
 class ModelError(MeasureError):
@@ -106,11 +115,15 @@ class Parameters:
     active_min_v: float        # least supply at which the switch still closes
     quiescent_a: Table         # control draw against supply, transducer running
     gate_charge_c: Table       # charge of one combiner phase edge against supply
+    clamp_onset_v: float       # output at which the clamp's shunt turns on
+    clamp_release_v: float     # output at which it lets go again
+    clamp_shunt_a: Table       # shunt current against the output, detector on
     corner: str = ""
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        for name in ("wire_ohm", "trip_v", "off_delay_s", "on_delay_s", "on_slew_v_per_s", "active_min_v"):
+        for name in ("wire_ohm", "trip_v", "off_delay_s", "on_delay_s", "on_slew_v_per_s", "active_min_v",
+                     "clamp_onset_v", "clamp_release_v"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"{name}: {value!r} is not a finite number")
@@ -125,6 +138,33 @@ class Parameters:
         if self.active_min_v < self.switch_ohm.x[0] - 1e-9:
             raise ModelError(f"the switch works from {self.active_min_v:.3g} V, but its on-resistance "
                              f"is known only from {self.switch_ohm.x[0]:.3g} V")
+        self.check_clamp()
+
+    @property
+    def clamp_v(self):
+        """Mean output while the clamp cycles between its release and its onset."""
+        return 0.5 * (self.clamp_onset_v + self.clamp_release_v)
+
+    def check_clamp(self):
+        if not isinstance(self.clamp_shunt_a, Table):
+            raise ModelError(f"clamp_shunt_a: {self.clamp_shunt_a!r} is not a table")
+        hysteresis = self.clamp_onset_v - self.clamp_release_v
+        if not 0 < hysteresis < CLAMP_HYSTERESIS_V:
+            raise ModelError(f"clamp release {self.clamp_release_v:.4g} V must lie below its onset "
+                             f"{self.clamp_onset_v:.4g} V by less than {CLAMP_HYSTERESIS_V * 1e3:g} mV")
+        shunt = self.clamp_shunt_a
+        if not (shunt.x[0] <= self.clamp_release_v and self.clamp_onset_v <= shunt.x[-1]):
+            raise ModelError(f"the clamp's band {self.clamp_release_v:.4g}..{self.clamp_onset_v:.4g} V lies "
+                             f"outside its shunt table ({shunt.x[0]:.4g}..{shunt.x[-1]:.4g} V)")
+        if np.any(np.asarray(shunt.y) <= 0):
+            raise ModelError("the clamp's shunt current must be positive")
+        tops = {"quiescent draw": self.quiescent_a.x[-1], "gate charge": self.gate_charge_c.x[-1],
+                "pfet drop": self.pfet.supply[-1], "combiner drop": self.combiner.supply[-1],
+                "switch on-resistance": self.switch_ohm.x[-1]}
+        for name, top in tops.items():
+            if self.clamp_onset_v > top + 1e-9:
+                raise ModelError(f"the clamp's onset {self.clamp_onset_v:.4g} V lies above the {name} "
+                                 f"table ({top:.4g} V)")
 
     def to_json(self):
         def plain(value):
@@ -146,7 +186,7 @@ class Parameters:
         if missing:
             raise ModelError(f"parameters lack {', '.join(missing)}")
         try:
-            for name in ("switch_ohm", "switch_diode", "quiescent_a", "gate_charge_c"):
+            for name in ("switch_ohm", "switch_diode", "quiescent_a", "gate_charge_c", "clamp_shunt_a"):
                 data[name] = Table(data[name]["name"], tuple(data[name]["x"]), tuple(data[name]["y"]))
             for name in ("pfet", "combiner"):
                 item = data[name]
@@ -210,13 +250,95 @@ class HalfCycle:
     high_v: float
     overshoot_v: float
     input_j: float
+    mean_v: float
+    top_v: float
+    bottom_v: float
+    clamp_c: float = 0.0
+    clamp_peak_a: float = 0.0
+    shortfall_v: float = 0.0
+    clamp_start: float = math.nan
+    clamp_stop: float = math.nan
 
 
-def half_cycle(parameters, source, load, vrec, low, high, overshoot):
+def falling_through(angle, values, level, what):
+    """Index and angle at which values first fall through level after the peak."""
+    falling = np.nonzero((values <= level) & (angle > math.pi / 2))[0]
+    if len(falling) == 0 or falling[0] < 2:
+        raise ModelError(f"the current never falls to {what}")
+    last = falling[0]
+    share = (values[last - 1] - level) / (values[last - 1] - values[last])
+    return last, angle[last - 1] + share * (angle[last] - angle[last - 1])
+
+
+def clamped_path(angle, current, ratio, start, stop, open_a, load_a, omega, crec, level):
+    """Conduction with the output held at the clamp's level.
+
+    current is the path current while the output rises. While it is held, Cp
+    takes no share, so the path carries ratio * (current - load_a) more.
+    Returns the angles, currents and a mask of the held samples from the
+    start of conduction to the switch opening, that opening, the output at
+    the start and how far the output fell short of the clamp's level.
+    """
+    half = math.pi / omega
+    full = current + ratio * (current - load_a)
+
+    def seconds(values):
+        return (np.asarray(values) - start) / omega
+
+    # The clamp lets go where the current falls to the load's. A switch that
+    # opens first (an open load) ends the clamp with its own opening.
+    if open_a > load_a:
+        last, stop = falling_through(angle, full, open_a, "the switch's opening level")
+        release = stop
+        tail_angle = tail_current = np.array([])
+    else:
+        last, release = falling_through(angle, current, load_a, "the load current")
+        later = (angle > release) & (angle < stop)
+        tail_angle = np.concatenate(([release], angle[later], [stop]))
+        tail_current = np.concatenate(([np.interp(release, angle, current)], current[later], [open_a]))
+    rising_angle = np.append(angle[:last], release)
+    rising_current = np.append(current[:last], np.interp(release, angle, current))
+
+    # Output at the start: the clamp's level, less what the load takes from
+    # the release to the next half's start
+    after = float(np.trapezoid(tail_current - load_a, seconds(tail_angle))) if len(tail_angle) else 0.0
+    rest = load_a * (half - seconds(stop)) / crec
+    low = level + after / crec - rest
+
+    # The output reaches the level where the rising charge makes up that fall
+    net = np.concatenate(([0.0], np.cumsum(0.5 * (rising_current[1:] + rising_current[:-1] - 2 * load_a)
+                                          * np.diff(seconds(rising_angle))))) / crec
+    needed = level - low
+    shortfall = needed - net[-1]
+    if shortfall > 0:
+        reach = release
+    else:
+        index = int(np.nonzero(net >= needed)[0][0])
+        share = (needed - net[index - 1]) / (net[index] - net[index - 1])
+        reach = rising_angle[index - 1] + share * (rising_angle[index] - rising_angle[index - 1])
+
+    # Piece the path together: rising, held, then falling to the opening
+    before = rising_angle < reach
+    held = (rising_angle > reach) & (rising_angle < release)
+    reach_current = np.interp(reach, rising_angle, rising_current)
+    path_angle = np.concatenate((rising_angle[before], [reach, reach], rising_angle[held], [release], tail_angle))
+    rising_full = rising_current + ratio * (rising_current - load_a)
+    path_current = np.concatenate((rising_current[before],
+                                   [reach_current, reach_current + ratio * (reach_current - load_a)],
+                                   rising_full[held], [rising_full[-1]], tail_current))
+    mask = np.concatenate((np.zeros(np.count_nonzero(before) + 1, dtype=bool),
+                           np.ones(np.count_nonzero(held) + 2, dtype=bool),
+                           np.zeros(len(tail_angle), dtype=bool)))
+    return path_angle, path_current, mask, stop, low, max(shortfall, 0.0)
+
+
+def half_cycle(parameters, source, load, vrec, low, high, overshoot, clamped=False):
     """Losses of one half cycle at a mean output vrec.
 
     low and high are the output at the start and at the end of conduction, and
-    overshoot the extra swing that an early turn-off left in Cp.
+    overshoot the extra swing that an early turn-off left in Cp. With clamped,
+    the output is held at the clamp's level from the moment it reaches it
+    until the current falls to the load's, and the shunt takes the surplus.
     """
     omega = 2 * math.pi * source.freq
     ratio = source.cp / load.crec
@@ -243,14 +365,20 @@ def half_cycle(parameters, source, load, vrec, low, high, overshoot):
     else:
         ohm = math.inf
         open_a = 0.0
-    falling = np.nonzero((current <= open_a) & (angle > math.pi / 2))[0]
-    if len(falling) == 0 or falling[0] < 2:
-        raise ModelError("the current never falls to the switch's opening level")
-    last = falling[0]
-    share = (current[last - 1] - open_a) / (current[last - 1] - current[last])
-    stop = angle[last - 1] + share * (angle[last] - angle[last - 1])
+    last, stop = falling_through(angle, current, open_a, "the switch's opening level")
     angle_in = np.append(angle[:last], stop)
     current_in = np.append(current[:last], open_a)
+
+    # Clamp: Cp keeps its voltage while the output is held, so the path
+    # carries the whole source current
+    tail = current
+    held = np.zeros(len(angle_in), dtype=bool)
+    clamp_low = shortfall = 0.0
+    if clamped:
+        angle_in, current_in, held, stop, clamp_low, shortfall = clamped_path(
+            angle, current, ratio, start, stop, open_a, load_a, omega, load.crec, parameters.clamp_v)
+        if held[-1]:
+            tail = current + ratio * (current - load_a)
 
     def integral(values):
         return float(np.trapezoid(values, angle_in)) / omega
@@ -274,8 +402,8 @@ def half_cycle(parameters, source, load, vrec, low, high, overshoot):
     energy["diode"] = 0.0
     left_over = 0.0
     if active and open_a > 0:
-        after = (angle >= stop) & (current > 0)
-        rest = float(np.trapezoid(current[after], angle[after])) / omega if np.count_nonzero(after) > 1 else 0.0
+        after = (angle >= stop) & (tail > 0)
+        rest = float(np.trapezoid(tail[after], angle[after])) / omega if np.count_nonzero(after) > 1 else 0.0
         diode_v = float(diode_drop(parameters, open_a))
         left_over = min(rest / source.cp, diode_v)
         diode_c = max(rest - source.cp * diode_v, 0.0)
@@ -293,24 +421,45 @@ def half_cycle(parameters, source, load, vrec, low, high, overshoot):
             undershoot = diode_v
         energy["turn_on"] = 0.5 * source.cp * undershoot ** 2
 
-    # Output over the half cycle: charged in conduction, drained by the load
+    # Output over the half cycle: charged in conduction, drained by the load.
+    # A clamped output starts from its own low point and stays flat while held.
     output_c = forward - reverse + diode_c
     half = math.pi / omega
     times = (angle_in - start) / omega
-    rise = np.concatenate(([0.0], np.cumsum(0.5 * (current_in[1:] + current_in[:-1]) * np.diff(times))))
-    profile = rise / load.crec - load_a * times / load.crec
+    if clamped:
+        stored = np.where(held, 0.0, current_in - load_a)
+        profile = np.concatenate(([0.0], np.cumsum(0.5 * (stored[1:] + stored[:-1]) * np.diff(times))))
+        profile = profile / load.crec
+    else:
+        rise = np.concatenate(([0.0], np.cumsum(0.5 * (current_in[1:] + current_in[:-1]) * np.diff(times))))
+        profile = rise / load.crec - load_a * times / load.crec
     rest_time = np.linspace(times[-1], half, 200)
     profile_rest = profile[-1] - load_a * (rest_time - times[-1]) / load.crec
     all_time = np.concatenate((times, rest_time[1:]))
     all_profile = np.concatenate((profile, profile_rest[1:]))
-    offset = vrec - float(np.trapezoid(all_profile, all_time)) / half
+    if clamped:
+        offset = clamp_low
+    else:
+        offset = vrec - float(np.trapezoid(all_profile, all_time)) / half
     output_in = profile + offset
     differential = output_in + switch_drop + pfet_drop + combiner_drop + wire_drop
     input_j = integral(current_in * differential) + energy["turn_on"] + energy["diode"]
+
+    # Shunt: the surplus over the load while held, at the clamp's level
+    clamp_c = integral(np.where(held, current_in - load_a, 0.0)) if clamped else 0.0
+    energy["clamp"] = clamp_c * parameters.clamp_v
+    held_angle = angle_in[held]
     return HalfCycle(active=active, start=start, stop=stop, forward_c=forward, reverse_c=reverse,
                      output_c=output_c, diode_c=diode_c, energy=energy,
                      peak_v=float(np.max(differential)), low_v=float(output_in[0]),
-                     high_v=float(output_in[-1]), overshoot_v=left_over, input_j=input_j)
+                     high_v=float(output_in[-1]), overshoot_v=left_over, input_j=input_j,
+                     mean_v=float(np.trapezoid(all_profile, all_time)) / half + offset,
+                     top_v=float(np.max(all_profile)) + offset, bottom_v=float(np.min(all_profile)) + offset,
+                     clamp_c=clamp_c,
+                     clamp_peak_a=float(np.max(current_in[held] - load_a)) if np.any(held) else 0.0,
+                     shortfall_v=shortfall,
+                     clamp_start=float(held_angle[0]) if len(held_angle) else math.nan,
+                     clamp_stop=float(held_angle[-1]) if len(held_angle) else math.nan)
 
 
 def settle(parameters, source, load, vrec):
@@ -326,22 +475,55 @@ def settle(parameters, source, load, vrec):
     raise ModelError(f"the ripple did not settle at {vrec:.4g} V in {RIPPLE_PASSES} passes")
 
 
-def solve(parameters, source=Source(), load=Load()):
-    """Steady state: the output at which each half cycle's charge feeds the load and the draw."""
-    def surplus(vrec):
-        result = settle(parameters, source, load, vrec)
-        draw = vrec / load.rrec + float(parameters.quiescent_a(vrec))
-        return 2 * source.freq * result.output_c - draw, result
+def settle_clamped(parameters, source, load, vrec, low, high):
+    """Mean output and half cycle of a clamped output, from a first guess of the mean and ripple.
 
+    A pass may fall short of the clamp's level while the mean is still
+    moving; the settled one must reach it.
+    """
+    overshoot = 0.0
+    for _ in range(CLAMP_PASSES):
+        result = half_cycle(parameters, source, load, vrec, low, high, overshoot, clamped=True)
+        change = (abs(result.mean_v - vrec) + abs(result.low_v - low) + abs(result.high_v - high)
+                  + abs(result.overshoot_v - overshoot))
+        if change < 1e-7:
+            if result.shortfall_v > CLAMP_SHORTFALL_V:
+                raise ModelError(f"the output falls {result.shortfall_v * 1e3:.3g} mV short of the clamp "
+                                 f"at {vrec:.4g} V")
+            return vrec, result
+        vrec, low, high, overshoot = result.mean_v, result.low_v, result.high_v, result.overshoot_v
+    raise ModelError(f"the clamped output did not settle in {CLAMP_PASSES} passes")
+
+
+def net_current(parameters, source, load, vrec):
+    """Mean current left for Crec at an output held at vrec, with its settled half cycle."""
+    result = settle(parameters, source, load, vrec)
+    draw = vrec / load.rrec + float(parameters.quiescent_a(vrec))
+    return 2 * source.freq * result.output_c - draw, result
+
+
+def solve(parameters, source=Source(), load=Load()):
+    """Steady state: the output at which each half cycle's charge feeds the load and the draw.
+
+    Where that output's ripple would reach the clamp's level, the output is
+    clamped instead, and the shunt takes the surplus.
+    """
+    def surplus(vrec):
+        return net_current(parameters, source, load, vrec)
+
+    level = parameters.clamp_v
     low = max(parameters.quiescent_a.x[0], parameters.pfet.supply[0], parameters.combiner.supply[0])
     high = min(lossless_output(source, load) * 1.05, parameters.quiescent_a.x[-1],
-               parameters.pfet.supply[-1], parameters.combiner.supply[-1])
+               parameters.pfet.supply[-1], parameters.combiner.supply[-1], level)
     if low >= high:
         raise ModelError(f"no output between {low:.3g} and {high:.3g} V lies inside the tables")
     if surplus(low)[0] <= 0:
         raise ModelError(f"the rectifier cannot hold even {low:.3g} V")
-    if surplus(high)[0] > 0:
-        raise ModelError(f"the output would exceed {high:.3g} V, beyond the tables or the lossless bridge")
+    above, result = surplus(high)
+    if above > 0:
+        if high < level:
+            raise ModelError(f"the output would exceed {high:.3g} V, beyond the tables or the lossless bridge")
+        return clamped_figures(parameters, source, load, result)
     for _ in range(BISECTION_STEPS):
         middle = 0.5 * (low + high)
         if surplus(middle)[0] > 0:
@@ -349,7 +531,26 @@ def solve(parameters, source=Source(), load=Load()):
         else:
             high = middle
     vrec = 0.5 * (low + high)
-    return figures(parameters, source, load, vrec, settle(parameters, source, load, vrec))
+    result = settle(parameters, source, load, vrec)
+    if result.top_v > level:
+        return clamped_figures(parameters, source, load, result)
+    return figures(parameters, source, load, vrec, result)
+
+
+def clamped_figures(parameters, source, load, unclamped):
+    """Figures of a clamped output, refused where the shunt cannot sink the surplus.
+
+    The unclamped half cycle whose top passed the clamp's level gives the
+    first guess: its ripple, moved down until its top sits at the level.
+    """
+    shift = parameters.clamp_v - unclamped.top_v
+    vrec, result = settle_clamped(parameters, source, load, unclamped.mean_v + shift,
+                                  unclamped.low_v + shift, unclamped.high_v + shift)
+    shunt = float(parameters.clamp_shunt_a(parameters.clamp_v))
+    if result.clamp_peak_a > shunt:
+        raise ModelError(f"the clamp's shunt sinks {shunt * 1e3:.3g} mA at {parameters.clamp_v:.4g} V, "
+                         f"less than the {result.clamp_peak_a * 1e3:.3g} mA surplus")
+    return figures(parameters, source, load, vrec, result)
 
 
 def figures(parameters, source, load, vrec, result):
@@ -370,4 +571,7 @@ def figures(parameters, source, load, vrec, result):
             "diode_pct": 100 * result.diode_c / result.forward_c,
             "active": 1.0 if result.active else 0.0,
             "conduction_deg": math.degrees(result.stop - result.start),
+            "clamped": 0.0 if math.isnan(result.clamp_start) else 1.0,
+            "vrec_top_v": result.top_v, "vrec_low_v": result.bottom_v,
+            "clamp_ua": 2 * source.freq * result.clamp_c * 1e6,
             "losses_pct": shares}

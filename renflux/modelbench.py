@@ -14,7 +14,7 @@ import numpy as np
 
 from renflux import rectifier
 from renflux.model import Grid, Load, Parameters, Source, Table, solve
-from renflux.trim import environment, ngspice_errors
+from renflux.trim import CLAMP_CODES, environment, falling_edges, ngspice_errors
 from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,9 +24,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = tuple(round(0.1 + 0.05 * index, 3) for index in range(55))
 SWITCH_SUPPLIES = (0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.45,
                    1.6, 1.8, 2.0, 2.3, 2.6, 2.8)
-QUIESCENT_SUPPLIES = (0.1, 0.3, 0.6, 0.9, 1.1, 1.3, 1.5, 1.8, 2.2, 2.8)
+QUIESCENT_SUPPLIES = (0.1, 0.3, 0.6, 0.9, 1.1, 1.3, 1.5, 1.6, 1.7, 1.8, 2.2, 2.8)
 GATE_SUPPLIES = (0.1, 0.3, 0.9, 1.3, 1.8, 2.8)
-PATH_CURRENTS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 300e-6, 450e-6, 600e-6, 800e-6, 1000e-6)
+PATH_CURRENTS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 300e-6, 450e-6, 600e-6, 800e-6, 1000e-6,
+                 1200e-6)
 DIODE_CURRENTS = (0.1e-6, 1e-6, 5e-6, 20e-6, 50e-6, 100e-6, 200e-6, 400e-6, 700e-6, 1000e-6)
 
 # Drain drive of the switch ramp. The drain falls at the slew that the flip
@@ -60,6 +61,29 @@ BLANKING_S = 300e-6
 PATH_WIRES = ("rvip_p", "rvin_s", "rdc1", "rrec")
 
 OPTIONS = "option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14"
+
+# Clamp band: VREC ramped up and down at 2 V/s, which is quasi-static for
+# the detector, around the 1.72 V to which each part is trimmed at 27 C and
+# wide enough for the onset's drift to either end of the temperature range.
+# The shunt counts as on above 10 uA.
+BAND_BOTTOM_V = 1.60
+BAND_TOP_V = 1.84
+BAND_V_PER_S = 2.0
+BAND_STEP_S = 20e-6
+SHUNT_ON_A = 10e-6
+
+# Chatter of the shunt allowed at each edge of the band read
+CHATTER_S = 1e-3
+
+# Clamp shunt: the detector held on at 1.75 V through the strap while VREC
+# is ramped at 100 V/s. The force runs 20 mV past the table, because the
+# 1 Ohm source drops about 3 mV at full current.
+SHUNT_DETECT_V = 1.75
+SHUNT_SUPPLIES = tuple(round(1.5 + 0.025 * index, 3) for index in range(13))
+SHUNT_HOLD_S = 200e-6
+SHUNT_V_PER_S = 100.0
+SHUNT_PAST_V = 0.02
+CLAMP_PIN_OHM = 100e3
 
 
 class SimulationError(MeasureError):
@@ -333,10 +357,153 @@ def diode_table(output):
     return Table("switch body diode", DIODE_CURRENTS, tuple(drops))
 
 
+# Clamp: onset, release and shunt current at the corner's nominal code
+
+def clamp_code(process):
+    """Code of a nominal part of this process, trimmed at 27 C."""
+    code = CLAMP_CODES.get(str(process).lower())
+    if code is None:
+        raise MeasureError(f"no clamp code for process {process!r}")
+    return code
+
+
+def clamp_pins(code):
+    """Each trim pin through 100 kOhm to VREC for a 1, to VSS for a 0."""
+    if not isinstance(code, int) or not 0 <= code <= 31:
+        raise MeasureError(f"clamp code {code!r} is out of range")
+    return [f"Rtc{bit} TC{bit} {'VREC' if (code >> bit) & 1 else '0'} {CLAMP_PIN_OHM:g}" for bit in (4, 3, 2, 1, 0)]
+
+
+def band_points():
+    """Forced VREC of the band read, with its top and stop times."""
+    top_time = (BAND_TOP_V - BAND_BOTTOM_V) / BAND_V_PER_S
+    return [(0, BAND_BOTTOM_V), (top_time, BAND_TOP_V), (2 * top_time, BAND_BOTTOM_V)], top_time, 2 * top_time
+
+
+def band_deck(header, netlist, code):
+    points, _, stop = band_points()
+    drive = " ".join(f"{moment:.9g} {value:.9g}" for moment, value in points)
+    lines = header_lines(header, netlist, "Renflux model clamp band")
+    lines += ["* VREC forced through 1 Ohm, the detector fed through the strap",
+              f"Vforce FORCE 0 pwl({drive})", "Rforce FORCE VREC 1", "Crec VREC 0 10u", "Vshunt VREC PIN 0",
+              "Rstrap VREC VDDC 2", "Cstrap VDDC 0 50f", "",
+              f"* trim pins at code {code}", *clamp_pins(code), "",
+              "Xdut PIN VDDC 0 CLAMP TC4 TC3 TC2 TC1 TC0 clamp", "Cflag CLAMP 0 50f", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTIONS,
+              f"tran {BAND_STEP_S:g} {stop:.9g} 0 {BAND_STEP_S:g}",
+              "wrdata band.dat v(vrec) v(clamp) i(vshunt)", "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def band_levels(data, top_time, stop):
+    """VREC at which the shunt first passes 10 uA on the ramp up (onset) and on the ramp down (release).
+
+    The shunt must be off at both ends of the read. It may chatter for up to
+    1 ms at each edge, because the force's 1 Ohm moves VREC by the shunt's
+    current as it switches, and those extra closings are counted. Any other
+    edge fails the read.
+    """
+    time = data["time"]
+    shunt = data["i(vshunt)"]
+    vrec = data["v(vrec)"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the band read stops at {time[-1]:.6g} s, short of {stop:.6g} s")
+    if shunt[0] > SHUNT_ON_A or shunt[-1] > SHUNT_ON_A:
+        raise MeasureError("the shunt is on at an end of the band read")
+    rises = falling_edges(time, -shunt, -SHUNT_ON_A, time[0], time[-1])
+    falls = falling_edges(time, shunt, SHUNT_ON_A, time[0], time[-1])
+    found = sorted([(moment, "on") for moment in rises] + [(moment, "off") for moment in falls])
+
+    # Split the edges into the turn-on and the release, each with its chatter
+    turn_on = [edge for edge in found if edge[0] <= found[0][0] + CHATTER_S]
+    release = [edge for edge in found[len(turn_on):] if edge[0] <= found[len(turn_on)][0] + CHATTER_S]
+    if (not turn_on or not release or len(turn_on) + len(release) != len(found)
+            or turn_on[0][1] != "on" or turn_on[-1][1] != "on" or turn_on[-1][0] >= top_time
+            or release[0][1] != "off" or release[0][0] <= top_time):
+        listing = ", ".join(f"{state} at {np.interp(moment, time, vrec):.4f} V ({moment * 1e3:.2f} ms)"
+                            for moment, state in found)
+        raise MeasureError(f"the shunt turns on {len(rises)} and off {len(falls)} time(s) where it should turn "
+                           f"on on the way up and off on the way down: {listing or 'no edge'}")
+    onset = float(np.interp(turn_on[0][0], time, vrec))
+    let_go = float(np.interp(release[0][0], time, vrec))
+    if not let_go < onset:
+        raise MeasureError(f"the shunt lets go at {let_go:.4f} V, not below its onset {onset:.4f} V")
+    return onset, let_go, len(rises) - 1
+
+
+def shunt_deck(header, netlist, code):
+    top = SHUNT_SUPPLIES[-1] + SHUNT_PAST_V
+    stop = SHUNT_HOLD_S + (top - SHUNT_SUPPLIES[0]) / SHUNT_V_PER_S
+    lines = header_lines(header, netlist, "Renflux model clamp shunt")
+    lines += ["* VREC ramped through 1 Ohm, the detector held on through the strap",
+              f"Vforce FORCE 0 pwl(0 {SHUNT_SUPPLIES[0]} {SHUNT_HOLD_S:g} {SHUNT_SUPPLIES[0]} {stop:.9g} {top:.9g})",
+              "Rforce FORCE VREC 1", "Crec VREC 0 1u", "Vshunt VREC PIN 0",
+              f"Vdetect DETECT 0 dc {SHUNT_DETECT_V}", "Rstrap DETECT VDDC 2", "Cstrap VDDC 0 50f", "",
+              f"* trim pins at code {code}", *clamp_pins(code), "",
+              "Xdut PIN VDDC 0 CLAMP TC4 TC3 TC2 TC1 TC0 clamp", "Cflag CLAMP 0 50f", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTIONS,
+              f"tran 2u {stop:.9g} 0 5u",
+              "wrdata shunt.dat v(vrec) v(vddc) v(clamp) i(vshunt)", "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def shunt_table(data):
+    """Shunt current at each table supply, read on the ramp after the hold."""
+    ramp = data["time"] >= SHUNT_HOLD_S
+    vrec = data["v(vrec)"][ramp]
+    shunt = data["i(vshunt)"][ramp]
+    if len(vrec) < 10:
+        raise MeasureError("the shunt read holds no ramp")
+    if np.any(np.diff(vrec) < -1e-6):
+        raise MeasureError("VREC does not rise steadily on the shunt ramp")
+    if vrec[0] > SHUNT_SUPPLIES[0] + 1e-3 or vrec[-1] < SHUNT_SUPPLIES[-1]:
+        raise MeasureError(f"the shunt ramp covers {vrec[0]:.4f}..{vrec[-1]:.4f} V, not "
+                           f"{SHUNT_SUPPLIES[0]}..{SHUNT_SUPPLIES[-1]} V")
+    flag = data["v(clamp)"][ramp] > 0.5 * data["v(vddc)"][ramp]
+    if not np.all(flag) or np.min(shunt) < SHUNT_ON_A:
+        low = vrec[np.argmin(shunt)]
+        raise MeasureError(f"the clamp is not on all along the shunt ramp (least shunt current "
+                           f"{np.min(shunt) * 1e6:.3g} uA at {low:.4f} V), so its onset lies above "
+                           f"{SHUNT_DETECT_V} V")
+    currents = np.interp(SHUNT_SUPPLIES, np.maximum.accumulate(vrec), shunt)
+    return Table("clamp shunt current", SHUNT_SUPPLIES, tuple(float(value) for value in currents))
+
+
+def clamp_parameters(folder, header, netlist, code):
+    """Onset, release and shunt table of the clamp at the run's corner."""
+    run = folder / "clamp"
+    run.mkdir(exist_ok=True)
+    (run / "band.sp").write_text(band_deck(header, netlist, code))
+    run_ngspice(run / "band.sp", run / "band.log")
+    _, top_time, stop = band_points()
+    data = read_wrdata(run / "band.dat", ["v(vrec)", "v(clamp)", "i(vshunt)"])
+    onset, release, closings = band_levels(data, top_time, stop)
+    print(f"model: clamp at code {code} turns on at {onset:.4f} V and off at {release:.4f} V", file=sys.stderr)
+    if closings:
+        print(f"model: the shunt closed {closings} more time(s) within {CHATTER_S * 1e3:g} ms of its edges",
+              file=sys.stderr)
+    (run / "shunt.sp").write_text(shunt_deck(header, netlist, code))
+    run_ngspice(run / "shunt.sp", run / "shunt.log")
+    shunt = shunt_table(read_wrdata(run / "shunt.dat", ["v(vrec)", "v(vddc)", "v(clamp)", "i(vshunt)"]))
+    print(f"model: clamp shunt {shunt.y[0] * 1e3:.3f} mA at {shunt.x[0]:g} V, {shunt.y[-1] * 1e3:.3f} mA at "
+          f"{shunt.x[-1]:g} V", file=sys.stderr)
+    return onset, release, shunt
+
+
+def quiescent_pins(text, code):
+    """The quiescent testbench with its clamp trim pins set to code."""
+    pattern = re.compile(r"^(Rtc([0-4])\s+TRIMC\2)\s+\S+\s+(\S+)\s*$", re.M | re.I)
+    found = sorted(int(match.group(2)) for match in pattern.finditer(text))
+    if found != [0, 1, 2, 3, 4]:
+        raise MeasureError(f"the quiescent testbench ties clamp trim pins {found}, not 0 to 4 once each")
+    return pattern.sub(lambda match: f"{match.group(1)} {'VDDC' if (code >> int(match.group(2))) & 1 else '0'} "
+                                     f"{match.group(3)}", text)
+
+
 # Quiescent draw with the transducer running, at forced supplies
 
-def quiescent_table(folder, header, netlist):
-    text = (ROOT / "benches" / "quiescent.sp").read_text()
+def quiescent_table(folder, header, netlist, code):
+    text = quiescent_pins((ROOT / "benches" / "quiescent.sp").read_text(), code)
     draws = []
     for supply in QUIESCENT_SUPPLIES:
         run = folder / f"quiescent_{supply:g}"
@@ -382,7 +549,7 @@ def switch_tables(folder, header, netlist):
             working[0], trip, delay, timings[TIMING_SUPPLY]["on_delay"])
 
 
-def block_parameters(folder, header, netlist, corner):
+def block_parameters(folder, header, netlist, corner, code):
     """Every model parameter from the block runs."""
     path = folder / "path"
     path.mkdir(exist_ok=True)
@@ -396,13 +563,15 @@ def block_parameters(folder, header, netlist, corner):
     (diode / "diode.sp").write_text(diode_deck(header, netlist))
     switch_diode = diode_table(run_ngspice(diode / "diode.sp", diode / "ngspice.log"))
 
+    onset, release, shunt = clamp_parameters(folder, header, netlist, code)
     switch_ohm, least, trip, delay, on_delay = switch_tables(folder, header, netlist)
-    quiescent = quiescent_table(folder, header, netlist)
+    quiescent = quiescent_table(folder, header, netlist, code)
     return Parameters(switch_ohm=switch_ohm, switch_diode=switch_diode, pfet=pfet, combiner=combiner,
                       wire_ohm=wire_ohm((ROOT / "spice" / "renflux.spice").read_text()),
                       trip_v=trip, off_delay_s=delay, on_delay_s=on_delay,
                       on_slew_v_per_s=ON_SLEW_V_PER_S, active_min_v=least, quiescent_a=quiescent,
-                      gate_charge_c=charge, corner=corner)
+                      gate_charge_c=charge, clamp_onset_v=onset, clamp_release_v=release, clamp_shunt_a=shunt,
+                      corner=corner, notes={"clamp_code": code})
 
 
 def transistor_efficiency(folder, header, netlist, rrec, ipeak):
@@ -433,12 +602,13 @@ def main(argv=None):
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         folder = Path(environment("SIGNOFF_DIR")).resolve()
         corner = os.environ.get("SIGNOFF_CORNER", "")
+        code = clamp_code(environment("SIGNOFF_PROCESS"))
         for path in (header, netlist):
             if not path.is_file():
                 raise MeasureError(f"{path} does not exist")
         folder.mkdir(parents=True, exist_ok=True)
 
-        parameters = block_parameters(folder, header, netlist, corner)
+        parameters = block_parameters(folder, header, netlist, corner, code)
         (folder / "model_parameters.json").write_text(parameters.to_json())
         started = time.monotonic()
         model = solve(parameters, Source(ip=ipeak), Load(rrec=rrec))
@@ -455,7 +625,8 @@ def main(argv=None):
                ("pce_pct", model["pce_pct"]), ("vce_pct", model["vce_pct"]), ("vrec_v", model["vrec_v"]),
                ("transistor_pce_pct", transistors["pce_pct"]), ("transistor_vce_pct", transistors["vce_pct"]),
                ("vce_error_pts", model["vce_pct"] - transistors["vce_pct"]),
-               ("reverse_pct", model["reverse_pct"]), ("diode_pct", model["diode_pct"])]
+               ("reverse_pct", model["reverse_pct"]), ("diode_pct", model["diode_pct"]),
+               ("clamped", model["clamped"]), ("vrec_top_v", model["vrec_top_v"])]
     figures += [(f"loss_{name}_pct", value) for name, value in model["losses_pct"].items()]
     half_current = 200e-6
     figures += [("switch_ohm", float(parameters.switch_ohm(model["vrec_v"]))),
@@ -465,6 +636,9 @@ def main(argv=None):
                 ("off_delay_us", parameters.off_delay_s * 1e6), ("on_delay_us", parameters.on_delay_s * 1e6),
                 ("active_min_v", parameters.active_min_v),
                 ("iq_ua", float(parameters.quiescent_a(model["vrec_v"])) * 1e6),
+                ("clamp_code", code), ("clamp_onset_v", parameters.clamp_onset_v),
+                ("clamp_release_v", parameters.clamp_release_v),
+                ("clamp_shunt_ma", float(parameters.clamp_shunt_a(parameters.clamp_v)) * 1e3),
                 ("model_ms", model_seconds * 1e3), ("transistor_s", transistor_seconds)]
     try:
         print_figures(figures)

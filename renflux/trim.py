@@ -70,6 +70,11 @@ OPEN_OHM = 1e12
 COMPARATORS = {1: {"drain": "vin", "gate": "gate1", "source": "vdrain1", "other": "vdrain2"},
                2: {"drain": "vip", "gate": "gate2", "source": "vdrain2", "other": "vdrain1"}}
 
+# Clamp code of a nominal part trimmed at 27 C, for each process, which the
+# clamp's own rows hold. The forced supply reaches 1.6 V, where a clamp left
+# at another corner's code could turn on and load the force.
+CLAMP_CODES = {"tt": 13, "ss": 21, "ff": 7}
+
 # The block testbench holds one active_switch, read as comparator 1
 BLOCK_COMPARATORS = {1: {"drain": "d", "gate": "gate", "source": "vdrain1", "other": None}}
 
@@ -256,7 +261,7 @@ def pwl(points):
     return "[ " + " ".join(f"{value:.9g}" for point in points for value in point) + " ]"
 
 
-def deck_text(header, netlist, top):
+def deck_text(header, netlist, top, clamp_code=CLAMP_CODES["tt"]):
     lines = ["* Renflux comparator trim testbench",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', "",
              "* forced output",
@@ -264,9 +269,12 @@ def deck_text(header, netlist, top):
              "* drains",
              f"Vdrain1 DRIVE1 0 pwl(0 {TRIM_VDD} 1 {TRIM_VDD})", f"Rdrain1 DRIVE1 VIN {SOURCE_OHM}",
              f"Vdrain2 DRIVE2 0 pwl(0 {TRIM_VDD} 1 {TRIM_VDD})", f"Rdrain2 DRIVE2 VIP {SOURCE_OHM}", "",
-             "* trim pins at mid code", *trim_pins((1, 2))]
+             "* trim pins at mid code", *trim_pins((1, 2)), "",
+             "* clamp pins at the corner's nominal code", *clamp_pins(clamp_code), "Cflag FLAG 0 50f"]
     pins = " ".join(f"TRIM{comparator}_{bit}" for comparator in (1, 2) for bit in (3, 2, 1, 0))
-    lines += ["", f"Xdut VIP VIN VREC 0 {pins} GATE1 GATE2 renflux", "",
+    # The flag's net is not named CLAMP, which signoff would read as the cell
+    clamp = " ".join(f"TRIMC{bit}" for bit in (4, 3, 2, 1, 0))
+    lines += ["", f"Xdut VIP VIN VREC 0 {pins} GATE1 GATE2 {clamp} FLAG renflux", "",
               ".save v(vin) v(vip) v(gate1) v(gate2) v(vrec)", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -302,6 +310,17 @@ def trim_pins(comparators):
             pin = f"TRIM{comparator}_{bit}"
             lines.append(f"Rtrim{comparator}_{bit}h {pin} VREC {TRIM_OHM if high else OPEN_OHM:g}")
             lines.append(f"Rtrim{comparator}_{bit}l {pin} 0 {OPEN_OHM if high else TRIM_OHM:g}")
+    return lines
+
+
+def clamp_pins(code):
+    """Pull-up or pull-down resistor of each clamp trim pin, set to code."""
+    if not 0 <= code <= 31:
+        raise MeasureError(f"clamp code {code} is out of range")
+    lines = []
+    for bit in (4, 3, 2, 1, 0):
+        high = (code >> bit) & 1
+        lines.append(f"Rtrimc{bit} TRIMC{bit} {'VREC' if high else '0'} {TRIM_OHM:g}")
     return lines
 
 
@@ -374,7 +393,7 @@ class Ngspice:
 class Bench:
     """The trim testbench in one ngspice process, holding one mismatch sample."""
 
-    def __init__(self, folder, header, netlist, top=None):
+    def __init__(self, folder, header, netlist, top=None, clamp_code=CLAMP_CODES["tt"]):
         self.folder = folder
         deck = folder / "trim.sp"
         if top is None:
@@ -382,7 +401,7 @@ class Bench:
             deck.write_text(block_deck_text(header, netlist))
         else:
             self.comparators = COMPARATORS
-            deck.write_text(deck_text(header, netlist, top))
+            deck.write_text(deck_text(header, netlist, top, clamp_code))
         self.spice = Ngspice(deck, folder / "ngspice.log")
 
     def close(self):
@@ -490,8 +509,11 @@ def main(argv=None):
         if not 0.5 < vdd < 2.0 or not -60 <= temp <= 150:
             raise MeasureError(f"corner {vdd:g} V, {temp:g} C is out of range")
         folder.mkdir(parents=True, exist_ok=True)
+        process = environment("SIGNOFF_PROCESS").lower()
+        if not block and process not in CLAMP_CODES:
+            raise MeasureError(f"no clamp code for process {process}")
 
-        bench = Bench(folder, header, netlist, top)
+        bench = Bench(folder, header, netlist, top, CLAMP_CODES.get(process))
         try:
             results = {comparator: trim_comparator(bench, comparator, temp, vdd) for comparator in numbers}
         finally:

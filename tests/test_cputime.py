@@ -12,7 +12,7 @@ def write_log(folder, bench, point, name, text):
 
 
 def test_times_by_bench(tmp_path, capsys):
-    print("two efficiency runs and one trim run")
+    print("two efficiency runs, one trim run, one clamp run and one model run")
     write_log(tmp_path, "efficiency", "tt_rrec_12k", "run.log",
               "Doing analysis\nTotal analysis time (seconds) = 3.5\nmore\nTotal analysis time (seconds) = 16.25\n")
     write_log(tmp_path, "efficiency", "fast_rrec_9k", "run.log", "Total analysis time (seconds) = 20.75\n")
@@ -20,15 +20,18 @@ def test_times_by_bench(tmp_path, capsys):
               "trim: comparator 1 code  8 trips\ntrim: ngspice used 11.0 s of CPU\n")
     write_log(tmp_path, "model", "tt", "command.log",
               "model: switch 64.74 Ohm\nmodel: ngspice used 352.5 s of CPU\n")
+    write_log(tmp_path, "clamp", "tt_sample_2", "command.log",
+              "clamp: code 13 onset 1.7164 V\nclamp: ngspice used 6.4 s of CPU\n")
     times = cputime.bench_times(tmp_path)
     assert times["model"] == [352.5]
+    assert times["clamp"] == [6.4]
     assert times["trim"] == [11.0]
     assert sorted(times["efficiency"]) == [16.25, 20.75]
     assert cputime.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.strip().split("\n")
     efficiency = [line for line in lines if line.startswith("efficiency")][0].split()
     assert efficiency[1:] == ["2", "18.5", "20.8", "37.0"]
-    assert lines[-1].split() == ["all", "4", "400.5"]
+    assert lines[-1].split() == ["all", "5", "406.9"]
 
 
 def test_missing_or_garbled_time_fails(tmp_path, capsys):

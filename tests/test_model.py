@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from renflux.model import (Grid, Load, ModelError, Parameters, Source, Table, lossless_output,
-                           settle, solve)
+                           settle, settle_clamped, solve)
 
 SUPPLIES = tuple(round(0.3 + 0.1 * index, 2) for index in range(26))
 CURRENTS = (1e-6, 100e-6, 400e-6, 800e-6, 2e-3)
@@ -16,6 +16,12 @@ CURRENTS = (1e-6, 100e-6, 400e-6, 800e-6, 2e-3)
 # lossless bridge formula holds exactly
 IDEAL_SOURCE = Source(rp=1e18)
 STIFF_LOAD = Load(rrec=12e3, crec=1.0)
+
+# Clamp of a nominal part: 1.72 V onset, 12 mV hysteresis, about 3 mA of shunt
+ONSET = 1.72
+RELEASE = 1.708
+LEVEL = 0.5 * (ONSET + RELEASE)
+SHUNT = Table("shunt", (1.5, 1.65, 1.8), (2.4e-3, 2.9e-3, 3.3e-3))
 
 
 def resistor(ohm):
@@ -31,7 +37,8 @@ def parameters(**changes):
     values = dict(switch_ohm=flat("switch", 1e-9), switch_diode=Table("diode", (1e-7, 1e-2), (0.3, 0.7)),
                   pfet=resistor(0.0), combiner=resistor(0.0), wire_ohm=0.0, trip_v=0.0, off_delay_s=0.0,
                   on_delay_s=0.0, on_slew_v_per_s=2.3e3, active_min_v=0.5,
-                  quiescent_a=flat("draw", 0.0), gate_charge_c=flat("charge", 0.0))
+                  quiescent_a=flat("draw", 0.0), gate_charge_c=flat("charge", 0.0),
+                  clamp_onset_v=ONSET, clamp_release_v=RELEASE, clamp_shunt_a=SHUNT)
     values.update(changes)
     return Parameters(**values)
 
@@ -191,11 +198,11 @@ def test_round_trip_keeps_every_figure():
 
 
 def test_outputs_outside_the_tables_fail():
-    print("model: a load beyond the tables")
+    print("model: an output beyond the tables")
     with pytest.raises(ModelError):
         flat("draw", 0.0)(3.5)
-    with pytest.raises(ModelError, match="exceed"):
-        solve(parameters(), Source(ip=1e-3), Load(rrec=30e3))
+    with pytest.raises(ModelError, match="above the quiescent draw table"):
+        parameters(quiescent_a=Table("draw", (0.3, 1.6), (0.0, 0.0)))
 
 
 def test_load_and_source_move_the_output_the_right_way():
@@ -207,3 +214,136 @@ def test_load_and_source_move_the_output_the_right_way():
     assert np.isclose(low, lossless_output(Source(), Load(rrec=9e3)), rtol=0.03)
     weak = solve(model, Source(ip=200e-6), Load())["vrec_v"]
     assert weak < solve(model, Source(), Load())["vrec_v"]
+
+
+def every_loss(**changes):
+    values = dict(switch_ohm=flat("switch", 65.0), pfet=resistor(10.0), combiner=resistor(20.0), wire_ohm=3.5,
+                  trip_v=-0.6e-3, off_delay_s=2e-6, on_delay_s=5e-6, quiescent_a=flat("draw", 0.6e-6),
+                  gate_charge_c=flat("charge", 1e-12))
+    values.update(changes)
+    return parameters(**values)
+
+
+def test_output_below_the_onset_is_unchanged():
+    print("model: 12 kOhm, far below the clamp")
+    near = solve(every_loss(), Source(), Load())
+    far = solve(every_loss(clamp_onset_v=2.7, clamp_release_v=2.69,
+                           clamp_shunt_a=Table("shunt", (2.5, 2.8), (3e-3, 3e-3))), Source(), Load())
+    assert near["clamped"] == far["clamped"] == 0.0
+    assert near["losses_pct"]["clamp"] == 0.0
+    for name in ("vrec_v", "pce_pct", "vce_pct", "input_uw"):
+        assert near[name] == far[name]
+    assert near["losses_pct"] == far["losses_pct"]
+    assert near["vrec_top_v"] < ONSET - 0.3
+
+
+def test_stiff_clamped_output_sits_at_the_band_with_the_surplus_in_the_shunt():
+    print("model: lossless bridge into 40 kOhm, held at the clamp")
+    load = Load(rrec=40e3, crec=1.0)
+    assert lossless_output(IDEAL_SOURCE, load) > ONSET + 0.4
+    result = solve(parameters(), IDEAL_SOURCE, load)
+    assert result["clamped"] == 1.0
+    assert result["vrec_v"] == pytest.approx(LEVEL, abs=1e-6)
+
+    # The held output takes 2 Ip / pi less the charge that flips Cp
+    source_a = 2 * IDEAL_SOURCE.ip / math.pi - 4 * IDEAL_SOURCE.freq * IDEAL_SOURCE.cp * LEVEL
+    load_a = LEVEL / load.rrec
+    assert result["clamp_ua"] == pytest.approx((source_a - load_a) * 1e6, rel=1e-3)
+    assert result["pce_pct"] == pytest.approx(100 * load_a / source_a, rel=1e-3)
+    assert result["losses_pct"]["clamp"] == pytest.approx(100 * (1 - load_a / source_a), rel=1e-3)
+    assert 30 < result["pce_pct"] < 60
+
+
+def test_clamped_output_rides_below_the_band_between_half_cycles():
+    print("model: 300 uA into 40 kOhm with 10 uF, clamped with its ripple")
+    model = every_loss()
+    result = solve(model, Source(), Load(rrec=40e3))
+    assert result["clamped"] == 1.0
+    assert result["vrec_top_v"] == pytest.approx(LEVEL, abs=1e-6)
+    assert result["vrec_low_v"] < result["vrec_v"] < LEVEL
+
+    # From the release to the next half's start only the load draws on Crec,
+    # less what the tail of the conduction still brings
+    vrec, half = settle_clamped(model, Source(), Load(rrec=40e3), LEVEL, LEVEL, LEVEL)
+    assert vrec == pytest.approx(result["vrec_v"], abs=1e-6)
+    omega = 2 * math.pi * Source().freq
+    load_a = vrec / 40e3 + 0.6e-6
+    end = half.start + math.pi
+    assert half.clamp_start < half.clamp_stop <= half.stop < end
+    drop = LEVEL - half.low_v
+    assert load_a * (end - half.stop) / omega / Load().crec <= drop
+    assert drop <= load_a * (end - half.clamp_stop) / omega / Load().crec
+    assert half.clamp_c > 0 and half.clamp_peak_a < Source().ip
+
+    # The shunt takes what the load does not
+    assert 2 * Source().freq * (half.output_c - half.clamp_c) == pytest.approx(load_a, rel=2e-3)
+
+
+def test_open_load_is_clamped_and_the_shunt_takes_nearly_everything():
+    print("model: 300 uA into 10 MOhm")
+    result = solve(every_loss(), Source(), Load(rrec=10e6))
+    assert result["clamped"] == 1.0
+    assert RELEASE - 0.01 < result["vrec_v"] <= LEVEL
+    assert result["pce_pct"] == pytest.approx(100 * result["vrec_v"] ** 2 / 10e6 / (result["input_uw"] * 1e-6))
+    assert result["pce_pct"] < 0.5
+    assert result["losses_pct"]["clamp"] > 95
+
+
+def test_clamped_losses_and_output_add_up_to_the_input():
+    print("model: energy balance of clamped outputs")
+    for source, load in ((Source(), Load(rrec=40e3)), (Source(ip=1e-3), Load(rrec=9e3)),
+                         (Source(ip=450e-6), Load(rrec=15e3)), (Source(), Load(rrec=10e6))):
+        result = solve(every_loss(), source, load)
+        assert result["clamped"] == 1.0
+        total = result["pce_pct"] + sum(result["losses_pct"].values())
+        assert total == pytest.approx(100.0, abs=0.02)
+
+
+def test_clamp_takes_over_without_a_step():
+    print("model: loads on either side of the clamp's edge")
+    model = every_loss()
+    previous = None
+    states = []
+    for rrec in np.arange(20.3e3, 21.05e3, 0.1e3):
+        result = solve(model, Source(), Load(rrec=rrec))
+        if previous is not None:
+            assert result["vrec_v"] >= previous["vrec_v"] - 1e-6
+            assert abs(result["pce_pct"] - previous["pce_pct"]) < 0.6
+            assert abs(result["vrec_top_v"] - previous["vrec_top_v"]) < 4e-3
+        states.append(result["clamped"])
+        previous = result
+    assert states[0] == 0.0 and states[-1] == 1.0 and states == sorted(states)
+
+
+def test_weak_shunt_fails():
+    print("model: a shunt of 0.2 mA against a 1 mA source")
+    weak = Table("shunt", (1.5, 1.8), (0.2e-3, 0.2e-3))
+    with pytest.raises(ModelError, match="shunt sinks"):
+        solve(every_loss(clamp_shunt_a=weak), Source(ip=1e-3), Load(rrec=9e3))
+
+
+def test_missing_or_garbled_clamp_fails():
+    print("model: parameters without a clamp, or with a garbled one")
+    for name in ("clamp_onset_v", "clamp_release_v", "clamp_shunt_a"):
+        data = json.loads(parameters().to_json())
+        del data[name]
+        with pytest.raises(ModelError, match=name):
+            Parameters.from_json(json.dumps(data))
+    data = json.loads(parameters().to_json())
+    del data["clamp_shunt_a"]["y"]
+    with pytest.raises(ModelError, match="garbled"):
+        Parameters.from_json(json.dumps(data))
+    with pytest.raises(ModelError, match="clamp_onset_v"):
+        parameters(clamp_onset_v="1.72")
+    with pytest.raises(ModelError, match="clamp_release_v"):
+        parameters(clamp_release_v=float("nan"))
+    with pytest.raises(ModelError, match="below its onset"):
+        parameters(clamp_onset_v=RELEASE, clamp_release_v=ONSET)
+    with pytest.raises(ModelError, match="below its onset"):
+        parameters(clamp_release_v=ONSET - 0.2)
+    with pytest.raises(ModelError, match="shunt table"):
+        parameters(clamp_shunt_a=Table("shunt", (1.5, 1.7), (3e-3, 3e-3)))
+    with pytest.raises(ModelError, match="positive"):
+        parameters(clamp_shunt_a=Table("shunt", (1.5, 1.8), (3e-3, -1e-6)))
+    with pytest.raises(ModelError, match="not a table"):
+        parameters(clamp_shunt_a=3e-3)

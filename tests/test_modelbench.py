@@ -158,8 +158,9 @@ def test_transistor_points_cover_both_ends_and_the_middle():
     points = sweeps.transistor_points()
     loads = [rrec for sweep, rrec, _ in points if sweep == "load"]
     currents = [ip for sweep, _, ip in points if sweep == "ip"]
-    assert loads == [min(sweeps.LOADS), 17.5e3, max(sweeps.LOADS)]
-    assert currents == [min(sweeps.CURRENTS), 350e-6, max(sweeps.CURRENTS)]
+    assert loads == [min(sweeps.LOADS), 30e3, max(sweeps.LOADS)]
+    assert currents == [min(sweeps.CURRENTS), 450e-6, max(sweeps.CURRENTS)]
+    assert max(sweeps.LOADS) == 10e6 and max(sweeps.CURRENTS) == 1e-3
     grid = sweeps.sweep_points()
     assert all(any(math.isclose(rrec, other) and math.isclose(ip, other_ip) for _, other, other_ip in grid)
                for _, rrec, ip in points)
@@ -183,5 +184,184 @@ def test_transistor_point_reads_power_drift_and_pulses(tmp_path):
     assert found["drift_pct"] == pytest.approx(100 * 0.01 * 2 / 5.083, rel=0.05)
     assert found["gate_pulses_min"] == found["gate_pulses_max"] == 1
     assert found["seconds"] == pytest.approx(42.5)
+    assert found["cycles"] == 3
     with pytest.raises(MeasureError, match="one efficiency.dat"):
         sweeps.transistor_point(tmp_path / "absent", 12e3)
+
+
+def test_clamped_transistor_point_reads_only_the_last_cycles(tmp_path):
+    print("sweeps: a run that charges for four cycles and then sits in the band")
+    from test_rectifier import synthetic, write_wrdata
+
+    run = tmp_path / "point" / "spec" / "efficiency" / "tt"
+    run.mkdir(parents=True)
+    data = synthetic(cycles=7, vrec=1.7)
+    cycle = (data["time"] * 120.0 - 30 / 360)
+    data["v(vrec)"] = np.where(cycle < 4, 1.55 + 0.15 * np.clip(cycle, 0, 4) / 4, 1.70 + 0.006 * np.sin(2 * np.pi * 120 * 7 * data["time"]))
+    write_wrdata(run / "efficiency.dat", data)
+    (run / "run.log").write_text("Total analysis time (seconds) = 300\n")
+    found = sweeps.transistor_point(tmp_path / "point", 40e3, settle=4)
+    assert found["cycles"] == 3
+    assert found["vrec_v"] == pytest.approx(1.70, abs=1e-3)
+    assert found["vrec_max_v"] == pytest.approx(1.706, abs=2e-4)
+    assert found["vrec_min_v"] == pytest.approx(1.694, abs=2e-4)
+    assert abs(found["drift_pct"]) < 0.05
+    early = sweeps.transistor_point(tmp_path / "point", 40e3, settle=2)
+    assert early["vrec_v"] < 1.69 and early["drift_pct"] > 1
+    with pytest.raises(MeasureError, match="no whole cycle"):
+        sweeps.transistor_point(tmp_path / "point", 40e3, settle=7)
+
+
+# Clamp readings
+
+def band_run(onset=1.7160, release=1.7032, openings=(), closings=(), drop=3e-3):
+    """The band read of a clamp on from onset on the rise to release on the fall.
+
+    Each (moment, length) of openings opens the shunt and each of closings
+    closes it for that long. VREC sits drop below the force while the shunt
+    is on, so the shunt switches at the force's level.
+    """
+    points, top_time, stop = modelbench.band_points()
+    time = np.arange(0.0, stop + 10e-6, 10e-6)
+    force = np.interp(time, *zip(*points))
+    on = ((time < top_time) & (force >= onset)) | ((time >= top_time) & (force > release))
+    for moment, length in openings:
+        on &= ~((time >= moment) & (time < moment + length))
+    for moment, length in closings:
+        on |= (time >= moment) & (time < moment + length)
+    shunt = np.where(on, 3e-3, 1e-9)
+    vrec = force - drop * on
+    return {"time": time, "v(vrec)": vrec, "v(clamp)": vrec * on, "i(vshunt)": shunt}, top_time, stop
+
+
+def edge_times(onset=1.7160, release=1.7032):
+    _, top_time, _ = modelbench.band_points()
+    return ((onset - modelbench.BAND_BOTTOM_V) / modelbench.BAND_V_PER_S,
+            top_time + (modelbench.BAND_TOP_V - release) / modelbench.BAND_V_PER_S)
+
+
+def test_band_levels_read_onset_and_release():
+    print("modelbench: clamp on at 1.716 V, off at 1.7032 V, then on at 1.69 V and off at 1.66 V")
+    data, top_time, stop = band_run()
+    onset, release, closings = modelbench.band_levels(data, top_time, stop)
+    assert onset == pytest.approx(1.7160, abs=0.1e-3)
+    assert release == pytest.approx(1.7032, abs=0.1e-3)
+    assert closings == 0
+    data, top_time, stop = band_run(onset=1.69, release=1.66)
+    onset, release, _ = modelbench.band_levels(data, top_time, stop)
+    assert onset == pytest.approx(1.69, abs=0.1e-3) and release == pytest.approx(1.66, abs=0.1e-3)
+
+
+def test_band_levels_count_chatter_at_the_edges():
+    print("modelbench: the shunt chatters once at turn-on and twice at release")
+    up, down = edge_times()
+    data, top_time, stop = band_run(openings=[(up + 50e-6, 30e-6)],
+                                    closings=[(down + 100e-6, 40e-6), (down + 300e-6, 40e-6)])
+    onset, release, closings = modelbench.band_levels(data, top_time, stop)
+    assert onset == pytest.approx(1.7160, abs=0.1e-3)
+    assert release == pytest.approx(1.7032, abs=0.1e-3)
+    assert closings == 3
+
+
+def test_band_read_that_chatters_late_or_never_switches_fails():
+    print("modelbench: band reads with a late closing, no closing, or the shunt on at the start")
+    _, down = edge_times()
+    data, top_time, stop = band_run(closings=[(down + 5e-3, 0.1e-3)])
+    with pytest.raises(MeasureError, match="turns on 2"):
+        modelbench.band_levels(data, top_time, stop)
+    data, top_time, stop = band_run(onset=2.0, release=1.99)
+    with pytest.raises(MeasureError, match="no edge"):
+        modelbench.band_levels(data, top_time, stop)
+    data, top_time, stop = band_run(onset=1.5, release=1.45)
+    with pytest.raises(MeasureError, match="on at an end"):
+        modelbench.band_levels(data, top_time, stop)
+    data, top_time, stop = band_run()
+    short = data["time"] < 0.9 * stop
+    with pytest.raises(MeasureError, match="short of"):
+        modelbench.band_levels({name: values[short] for name, values in data.items()}, top_time, stop)
+
+
+def test_band_read_with_its_edges_swapped_fails():
+    print("modelbench: a shunt that turns off on the way up and on on the way down")
+    data, top_time, stop = band_run()
+    data["i(vshunt)"] = np.where(data["i(vshunt)"] > 1e-3, 1e-9, 3e-3)
+    data["i(vshunt)"][0] = data["i(vshunt)"][-1] = 1e-9
+    with pytest.raises(MeasureError):
+        modelbench.band_levels(data, top_time, stop)
+
+
+def shunt_run(ohm=250.0, at_1v65=3.0e-3, flag_low_below=None, top=None):
+    """The shunt read: VREC ramped after the hold, the shunt a line of slope 1 / ohm."""
+    stop = modelbench.SHUNT_HOLD_S + (modelbench.SHUNT_SUPPLIES[-1] + modelbench.SHUNT_PAST_V
+                                      - modelbench.SHUNT_SUPPLIES[0]) / modelbench.SHUNT_V_PER_S
+    time = np.arange(0.0, stop + 1e-6, 2e-6)
+    top = top or modelbench.SHUNT_SUPPLIES[-1] + modelbench.SHUNT_PAST_V
+    force = np.interp(time, [0, modelbench.SHUNT_HOLD_S, stop], [1.5, 1.5, top])
+    shunt = at_1v65 + (force - 1.65) / ohm
+    vrec = force - shunt * 1.0
+    flag = np.full_like(time, 1.75)
+    if flag_low_below is not None:
+        flag = np.where(vrec < flag_low_below, 0.0, flag)
+        shunt = np.where(vrec < flag_low_below, 1e-9, shunt)
+    return {"time": time, "v(vrec)": vrec, "v(vddc)": np.full_like(time, 1.75), "v(clamp)": flag,
+            "i(vshunt)": shunt}
+
+
+def test_shunt_table_reads_the_current_against_vrec():
+    print("modelbench: a shunt of 3 mA at 1.65 V rising by 4 mA/V")
+    table = modelbench.shunt_table(shunt_run())
+    assert table.x == modelbench.SHUNT_SUPPLIES
+    for supply in (1.5, 1.65, 1.8):
+        # VREC sits one shunt current times 1 Ohm below the force
+        force = (supply + 3.0e-3 - 1.65 / 250.0) / (1 - 1 / 250.0)
+        expected = 3.0e-3 + (force - 1.65) / 250.0
+        assert float(table(supply)) == pytest.approx(expected, rel=1e-3)
+    assert float(table(1.8)) > float(table(1.5)) * 1.3
+
+
+def test_shunt_read_with_the_clamp_off_or_short_fails():
+    print("modelbench: shunt reads with the detector off at the bottom, or a ramp that stops early")
+    with pytest.raises(MeasureError, match="not on all along"):
+        modelbench.shunt_table(shunt_run(flag_low_below=1.6))
+    with pytest.raises(MeasureError, match="covers"):
+        modelbench.shunt_table(shunt_run(top=1.75))
+
+
+def test_clamp_code_pins_and_quiescent_rewrite():
+    print("modelbench: clamp codes of the corners and their trim pins")
+    assert [modelbench.clamp_code(process) for process in ("tt", "SS", "ff")] == [13, 21, 7]
+    with pytest.raises(MeasureError, match="no clamp code"):
+        modelbench.clamp_code("sf")
+    assert modelbench.clamp_pins(13) == ["Rtc4 TC4 0 100000", "Rtc3 TC3 VREC 100000", "Rtc2 TC2 VREC 100000",
+                                         "Rtc1 TC1 0 100000", "Rtc0 TC0 VREC 100000"]
+    with pytest.raises(MeasureError, match="out of range"):
+        modelbench.clamp_pins(32)
+    text = "".join(f"Rtc{bit} TRIMC{bit} {'VDDC' if bit in (3, 2, 0) else '0'} 100k\n" for bit in (4, 3, 2, 1, 0))
+    pins = modelbench.quiescent_pins(text, 21).splitlines()
+    assert pins == ["Rtc4 TRIMC4 VDDC 100k", "Rtc3 TRIMC3 0 100k", "Rtc2 TRIMC2 VDDC 100k", "Rtc1 TRIMC1 0 100k",
+                    "Rtc0 TRIMC0 VDDC 100k"]
+    with pytest.raises(MeasureError, match="clamp trim pins"):
+        modelbench.quiescent_pins(text.replace("Rtc2 TRIMC2 VDDC 100k\n", ""), 21)
+
+
+def test_approach_time_of_a_lossless_bridge():
+    print("sweeps: cycles for a lossless bridge to charge from 1.55 V")
+    from test_model import IDEAL_SOURCE, parameters
+
+    load = sweeps.Load(rrec=40e3, crec=10e-6)
+    source = IDEAL_SOURCE
+    model = parameters()
+
+    # Mean current 2 Ip / pi - 4 f Cp V - V / R, so C dV / I integrates to a logarithm
+    drive = 2 * source.ip / math.pi
+    slope = 4 * source.freq * source.cp + 1 / load.rrec
+    start, target = 1.55, 1.70
+    expected = load.crec / slope * math.log((drive - slope * start) / (drive - slope * (target - 1e-3)))
+    seconds = sweeps.approach_seconds(model, source, load, start, target)
+    assert seconds == pytest.approx(expected, rel=0.02)
+    plan = sweeps.run_plan(model, source, load, target)
+    assert plan["start_v"] == 1.55 and plan["settle"] == math.ceil(expected * 120) + sweeps.MARGIN_CYCLES
+    assert plan["cycles"] == plan["settle"] + sweeps.MEASURED_CYCLES
+    assert sweeps.run_plan(model, source, load, 1.2) == {"start_v": 1.2, "cycles": 5, "settle": 2}
+    with pytest.raises(sweeps.ModelError, match="does not rise"):
+        sweeps.approach_seconds(model, source, load, 1.55, 2.6)

@@ -136,6 +136,15 @@ def test_block_deck_names_only_the_active_switch():
     whole = trim.deck_text("/run/header.spice", "/run/cells.spice", "/project/spice/renflux.spice")
     assert "renflux.spice" in whole and " renflux\n" in whole
 
+    print("the clamp pins carry the corner's code, most significant bit first")
+    fast = trim.deck_text("/run/header.spice", "/run/cells.spice", "/project/spice/renflux.spice", 7)
+    ties = [line.split()[2] for line in fast.split("\n") if line.startswith("Rtrimc")]
+    assert ties == ["0", "0", "VREC", "VREC", "VREC"]
+    slow = trim.deck_text("/run/header.spice", "/run/cells.spice", "/project/spice/renflux.spice", 21)
+    assert [line.split()[2] for line in slow.split("\n") if line.startswith("Rtrimc")] == ["VREC", "0", "VREC", "0", "VREC"]
+    with pytest.raises(MeasureError):
+        trim.clamp_pins(32)
+
 
 def test_bad_files_fail(tmp_path):
     good = synthetic()
@@ -390,6 +399,7 @@ def run_main(monkeypatch, tmp_path, bench, temp="27", vdd="1.3"):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setattr(trim, "Bench", lambda *args: bench)
     monkeypatch.setattr(trim, "DESIGN_THRESHOLD_V", 0.0)
     return trim.main([])
@@ -436,6 +446,7 @@ def test_main_block_mode_prints_one_comparator(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "1.3")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     made = []
     monkeypatch.setattr(trim, "Bench", lambda *args: made.append(args) or bench)
     monkeypatch.setattr(trim, "DESIGN_THRESHOLD_V", 0.0)
