@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = tuple(round(0.1 + 0.05 * index, 3) for index in range(55))
 SWITCH_SUPPLIES = (0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.45,
                    1.6, 1.8, 2.0, 2.3, 2.6, 2.8)
-QUIESCENT_SUPPLIES = (0.1, 0.3, 0.6, 0.9, 1.1, 1.3, 1.5, 1.6, 1.7, 1.8, 2.2, 2.8)
+QUIESCENT_SUPPLIES = (0.1, 0.3, 0.6, 0.9, 1.1, 1.3, 1.5, 1.6, 1.7, 1.8)
 GATE_SUPPLIES = (0.1, 0.3, 0.9, 1.3, 1.8, 2.8)
 PATH_CURRENTS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 300e-6, 450e-6, 600e-6, 800e-6, 1000e-6,
                  1200e-6)

@@ -29,13 +29,19 @@ for corner in $corners; do
 done
 cat "${tables[@]}" | awk 'NR == 1 || !/^corner,/' > "$out/model.csv"
 
-# Run the efficiency testbench at each transistor point, started at the model's output
+# Run the efficiency testbench at each transistor point, started at the
+# model's output (at most 1.55 V) for the cycles that the model plans
 point_one() {
   name=$1 corner=$2 rrec=$3 ip=$4
-  start=$(python3 -m renflux.sweeps start build/sweeps/model.csv "$name" 2>/dev/null)
   options=(--at "rrec=$rrec" --at "ipeak=$ip" --at code1=8 --at code2=8)
-  [ -n "$start" ] && options+=(--at "vstart=$start")
-  echo "sweeps: transistors at $name${start:+, starting at $start V}"
+  start="" cycles=""
+  read -r start cycles < <(python3 -m renflux.sweeps start build/sweeps/model.csv "$name" 2>/dev/null)
+  if [ -n "$start" ] && [ -n "$cycles" ]; then
+    options+=(--at "vstart=$start" --at "cycles=$cycles")
+    echo "sweeps: transistors at $name, starting at $start V for $cycles cycles"
+  else
+    echo "sweeps: transistors at $name with the testbench's own start, the model has no plan"
+  fi
   signoff sim signoff/renflux.toml efficiency -j 1 --corner "$corner" "${options[@]}" \
     --out "build/sweeps/points/$name" > "build/sweeps/points/$name.log" 2>&1 \
     || echo "sweeps: $name exited with an error" >> "build/sweeps/points/$name.log"
