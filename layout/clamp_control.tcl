@@ -9,28 +9,37 @@ namespace eval clamp {
     variable pfet_top 52.2
     variable supply_rail {53.05 53.46}
 
-    # Devices: name, model, x, length, width, supply
+    # Devices: name, model, x, length, width, rail of the source ("-" for none)
     variable control_devices {
         xmb2 pfet_01v8 3.0 2 2 VDDC
         xmb3 pfet_01v8 6.0 2 2 VDDC
         xmg2 pfet_01v8 16.0 16 0.5 VDDC
         xmg5 pfet_01v8 27.0 4 0.5 VDDC
         xmg4 pfet_01v8 32.0 4 0.5 VDDC
-        xmo1 pfet_01v8 36.0 2 0.42 VDDC
-        xmo3 pfet_01v8 39.5 0.15 1 VREC
-        xmo5 pfet_01v8 41.75 0.5 0.42 VREC
-        xmo7 pfet_01v8 43.25 0.5 0.42 VREC
+        xmo1b pfet_01v8 35.4 0.5 0.42 -
+        xmo1a pfet_01v8 36.9 0.5 0.42 VDDC
+        xmo1c pfet_01v8 38.4 0.5 0.42 -
+        xmo3 pfet_01v8 42.0 0.15 1 VREC
+        xmo5 pfet_01v8 44.25 0.5 0.42 VREC
+        xmo7 pfet_01v8 45.75 0.5 0.42 VREC
         xmb1 nfet_01v8 12.0 16 0.5 VSS
         xmg1 nfet_01v8 23.355 2 0.5 VSS
-        xmo2 nfet_01v8 36.0 0.15 1 VSS
-        xmo4 nfet_01v8 39.5 2 0.42 VSS
-        xmo6 nfet_01v8 41.75 0.15 2 VSS
-        xmo8 nfet_01v8 43.25 0.15 1 VSS
+        xmo2b nfet_01v8 35.4 0.5 0.42 -
+        xmo2a nfet_01v8 36.9 0.5 0.42 VSS
+        xmo2c nfet_01v8 38.4 0.5 0.42 -
+        xmo4 nfet_01v8 42.0 2 0.42 VSS
+        xmo6 nfet_01v8 44.25 0.15 2 VSS
+        xmo8 nfet_01v8 45.75 0.15 1 VSS
     }
 
-    # Sources on the left strips except MG5, which faces MG2
+    # Sources on the left strips except MG5, which faces MG2, and the
+    # trigger's middle column, whose left strips carry P1 and N1
     variable source_side
-    array set source_side {xmg5 1}
+    array set source_side {xmg5 1 xmo1a 1 xmo2a 1}
+
+    # Height of the ON run on met3, and the x of each output on met2
+    variable on_y 47.3
+    variable output_x
 
     # Shunt, its gate bars joined on the left
     variable shunt_x 51.0
@@ -59,7 +68,7 @@ namespace eval clamp {
         return [list [expr {$bottom - 0.435}] [expr {$bottom - 0.205}]]
     }
 
-    # Draw the bias, the second stage and the output inverters
+    # Draw the bias, the second stage, the Schmitt trigger and the output inverters
     proc draw_control {} {
         variable control_devices
         variable source_side
@@ -68,6 +77,8 @@ namespace eval clamp {
         variable nfet_base
         variable pfet_top
         variable supply_rail
+        variable on_y
+        variable output_x
 
         # Place the devices and tie their sources to the rails
         foreach {name model x length width supply} $control_devices {
@@ -82,6 +93,9 @@ namespace eval clamp {
             }
             device $name $model $x $y w $width l $length nf 1 {*}$options
             set geometry($name) [list $x $y $length $width $kind]
+            if {$supply eq "-"} {
+                continue
+            }
             set side [expr {[info exists source_side($name)] ? 1 : -1}]
             set source [strip $name $side]
             if {$kind eq "nfet"} {
@@ -93,11 +107,11 @@ namespace eval clamp {
 
         # Draw the wells with their taps and rails
         lassign $supply_rail low high
-        rect nwell 1.53 49.7 37.47 [expr {$high + 0.18}]
-        tap nsubdiff nsubdiffcont 1.71 $low 37.29 $high
+        rect nwell 1.53 49.7 39.78 [expr {$high + 0.18}]
+        tap nsubdiff nsubdiffcont 1.71 $low 39.6 $high
         rect metal1 1.5 $low 1.71 $high
-        rect nwell 38.955 50.2 43.97 [expr {$high + 0.18}]
-        tap nsubdiff nsubdiffcont 39.15 $low 43.79 $high
+        rect nwell 41.455 50.2 46.47 [expr {$high + 0.18}]
+        tap nsubdiff nsubdiffcont 41.65 $low 46.29 $high
         tap psubdiff psubdiffcont 0.5 [lindex $vss_rail 0] 49.4 [lindex $vss_rail 1]
 
         # Join the PB gates of MB2, MB3 and MG2 and the drain of MB2
@@ -121,17 +135,20 @@ namespace eval clamp {
         rect metal1 25.02 $bottom 33.98 $top
         rect metal1 [expr {[strip xmg4 1] - 0.245}] $bottom [expr {[strip xmg4 1] + 0.115}] [expr {$pfet_top - 0.4}]
 
-        # Link the gates of each inverter column
-        foreach {nfet pfet} {xmo2 xmo1 xmo4 xmo3 xmo6 xmo5 xmo8 xmo7} {
+        # Link the gates of each column
+        foreach {nfet pfet} {xmo2b xmo1b xmo2a xmo1a xmo2c xmo1c xmo4 xmo3 xmo6 xmo5 xmo8 xmo7} {
             set x [lindex $geometry($nfet) 0]
             rect metal1 [expr {$x - 0.13}] [lindex [pad $nfet] 0] [expr {$x + 0.13}] [lindex [pad $pfet] 1]
         }
-        rect metal1 41.62 50.2 43.38 50.43
+        rect metal1 44.12 50.2 45.88 50.43
 
-        # Join the output of each column on met2
+        # Draw the Schmitt trigger
+        draw_trigger
+
+        # Join the output of each inverter on met2
         # The nfet drain is reached by a short jog along its strip, so the
         # rising wire keeps clear of the gate link.
-        foreach {nfet pfet x} {xmo2 xmo1 37.145 xmo4 xmo3 40.645 xmo6 xmo5 42.35 xmo8 xmo7 43.645} {
+        foreach {nfet pfet x net} {xmo4 xmo3 43.145 GB xmo6 xmo5 44.85 G xmo8 xmo7 46.145 CLAMP} {
             set lower [strip $nfet 1]
             set upper [strip $pfet 1]
             set lower_y [expr {[lindex [channel $nfet] 0] + 0.5 * min(1.0, [lindex $geometry($nfet) 3])}]
@@ -141,14 +158,78 @@ namespace eval clamp {
             rect metal2 [expr {min($lower, $x) - 0.13}] [expr {$lower_y - 0.16}] [expr {max($lower, $x) + 0.13}] [expr {$lower_y + 0.16}]
             rect metal2 [expr {min($upper, $x) - 0.13}] [expr {$upper_y - 0.16}] [expr {max($upper, $x) + 0.13}] [expr {$upper_y + 0.16}]
             rect metal2 [expr {$x - 0.13}] $lower_y [expr {$x + 0.13}] $upper_y
+            set output_x($net) $x
         }
 
-        # Carry YB to the first inverter, ON to the second and GB to the third
-        foreach {from to y} {24.62 36.0 48.5 37.145 39.5 49.0 40.645 41.75 49.0} {
-            rect metal2 [expr {$from - 0.13}] [expr {$y - 0.13}] [expr {$to + 0.13}] [expr {$y + 0.13}]
+        # Carry ON to the second inverter on met3 and GB to the third on met2
+        set x [lindex $geometry(xmo3) 0]
+        rect metal3 $output_x(ON) [expr {$on_y - 0.15}] $x [expr {$on_y + 0.15}]
+        stack metal1 metal3 $x $on_y
+        set y 49.0
+        rect metal2 [expr {$output_x(GB) - 0.13}] [expr {$y - 0.13}] [expr {44.25 + 0.13}] [expr {$y + 0.13}]
+        via1 44.25 $y
+    }
+
+    # Wire the trigger: MO1B and MO2B on the left give ON, MO1A and MO2A in
+    # the middle tie to the rails, MO1C and MO2C on the right feed back
+    proc draw_trigger {} {
+        variable geometry
+        variable vss_rail
+        variable supply_rail
+        variable on_y
+        variable output_x
+
+        # Take ON from the left strips of the outer column on met2
+        set x [strip xmo1b -1]
+        set lower_y [lindex $geometry(xmo2b) 1]
+        set upper_y [lindex $geometry(xmo1b) 1]
+        via1 $x $lower_y
+        via1 $x $upper_y
+        rect metal2 [expr {$x - 0.13}] $lower_y [expr {$x + 0.13}] $upper_y
+        via2 $x $on_y
+        set output_x(ON) $x
+
+        # Join P1 and N1 across the gap, then over the middle column on met2
+        foreach {left middle right} {xmo1b xmo1a xmo1c xmo2b xmo2a xmo2c} {
+            set y [lindex $geometry($left) 1]
+            lassign [channel $left] bottom top
+            set from [strip $left 1]
+            set to [strip $right -1]
+            rect metal1 [expr {$from - 0.115}] $bottom [expr {[strip $middle -1] + 0.115}] $top
+            via1 $from $y
             via1 $to $y
+            rect metal2 $from [expr {$y - 0.13}] $to [expr {$y + 0.13}]
         }
-        via1 24.62 48.5
+
+        # Bring YB in on met2 and join the gates of the two left columns on met1
+        # YB drops to met1 short of the ON wire, which it then passes under.
+        set y 48.5
+        set drop [expr {$output_x(ON) - 0.6}]
+        rect metal2 24.49 [expr {$y - 0.13}] $drop [expr {$y + 0.13}]
+        via1 24.62 $y
+        via1 $drop $y x
+        rect metal1 $drop [expr {$y - 0.13}] [expr {[lindex $geometry(xmo1a) 0] + 0.13}] [expr {$y + 0.13}]
+
+        # Carry ON to the gates of the feedback column
+        set y 49.4
+        set x [lindex $geometry(xmo1c) 0]
+        rect metal2 $output_x(ON) [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+        via1 $x $y
+
+        # Drop the MO1C drain to the VSS rail on met2 and raise the MO2C
+        # drain to the VDDC rail on met1, both to the right of the column
+        # The two wires share one track on different metals, because each
+        # must pass the other's device.
+        set x [expr {[lindex $geometry(xmo1c) 0] + 0.9}]
+        set strip [strip xmo1c 1]
+        set y [lindex $geometry(xmo1c) 1]
+        via1 $strip $y
+        rect metal2 [expr {$strip - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.13}] [expr {[lindex $vss_rail 0] + 0.05}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        via1 $x [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
+        lassign [channel xmo2c] bottom top
+        rect metal1 [expr {[strip xmo2c 1] - 0.115}] $bottom [expr {$x + 0.13}] $top
+        rect metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {[lindex $supply_rail 0] + 0.1}]
     }
 
     proc draw_shunt {} {

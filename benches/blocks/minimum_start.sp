@@ -76,9 +76,6 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 set num_threads=1
 save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n)
 
-* Raise gmin for the cold start, as the full start-up testbench does
-option gmin=1e-10
-
 * Keep the start-up testbench's Gear tolerances. Looser settings showed
 * false gate pulses, which would read as a rectifier that woke up.
 option method=gear trtol=2 reltol=1e-4 vntol=1e-7 abstol=1e-14
