@@ -157,12 +157,13 @@ proc draw_clamp {} {
         via2 19.0 $y x
         via1 19.0 $y x
 
-        # Carry ON from the first inverter down to the hysteresis switch
+        # Carry ON from the trigger down to the hysteresis switch
         variable switch_x0
         variable on_stack_y
-        set y 47.3
-        via2 37.145 $y
-        rect metal3 37.145 [expr {$y - 0.15}] [expr {$switch_x0 + 0.15}] [expr {$y + 0.15}]
+        variable on_y
+        variable output_x
+        set y $on_y
+        rect metal3 $output_x(ON) [expr {$y - 0.15}] [expr {$switch_x0 + 0.15}] [expr {$y + 0.15}]
         rect metal3 [expr {$switch_x0 - 0.15}] $on_stack_y [expr {$switch_x0 + 0.15}] [expr {$y + 0.15}]
 
         # Carry PY from MG3 up to the MG5 and MG4 gates
@@ -176,8 +177,8 @@ proc draw_clamp {} {
         # Carry G from the third inverter to the shunt gates
         set y 48.7
         set x [expr {$shunt_gate + 0.13}]
-        via2 42.35 $y
-        rect metal3 42.35 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        via2 $output_x(G) $y
+        rect metal3 $output_x(G) [expr {$y - 0.15}] $x [expr {$y + 0.15}]
         stack metal1 metal3 $x $y
 
         # Carry TAIL from MB3 down to the pair's tap
@@ -209,8 +210,9 @@ proc draw_clamp {} {
         pin VREC 1 metal2 50.39 $edge $vrec_strap $height
         pin VDDC 2 metal2 19.7 $edge 20.3 $height
         pin VSS 3 metal2 $vss_strap $edge $width $height
-        rect metal2 43.515 51.99 43.775 $height
-        pin CLAMP 4 metal2 43.515 $edge 43.775 $height
+        set x $output_x(CLAMP)
+        rect metal2 [expr {$x - 0.13}] 51.99 [expr {$x + 0.13}] $height
+        pin CLAMP 4 metal2 [expr {$x - 0.13}] $edge [expr {$x + 0.13}] $height
 
         # Label the trim inputs on the right edge
         variable gate_line_y

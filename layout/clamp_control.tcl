@@ -165,13 +165,15 @@ namespace eval clamp {
         set x [lindex $geometry(xmo3) 0]
         rect metal3 $output_x(ON) [expr {$on_y - 0.15}] $x [expr {$on_y + 0.15}]
         stack metal1 metal3 $x $on_y
+        set x [lindex $geometry(xmo5) 0]
         set y 49.0
-        rect metal2 [expr {$output_x(GB) - 0.13}] [expr {$y - 0.13}] [expr {44.25 + 0.13}] [expr {$y + 0.13}]
-        via1 44.25 $y
+        rect metal2 [expr {$output_x(GB) - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        via1 $x $y
     }
 
-    # Wire the trigger: MO1B and MO2B on the left give ON, MO1A and MO2A in
-    # the middle tie to the rails, MO1C and MO2C on the right feed back
+    # Wire the Schmitt trigger
+    # MO1B and MO2B on the left drive ON, MO1A and MO2A in the middle tie to
+    # the rails, and MO1C and MO2C on the right feed ON back to P1 and N1.
     proc draw_trigger {} {
         variable geometry
         variable vss_rail
