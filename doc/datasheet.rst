@@ -30,6 +30,8 @@ Block diagram
              |   +-- active_switch 1: MN1, comparator, trim DAC --- VSS    TRIM1[3:0], GATE1
              +------ active_switch 2: MN2, comparator, trim DAC --- VSS    TRIM2[3:0], GATE2
 
+     clamp: reference, divider, detector and shunt nfet on VREC --- VSS    TRIMC[4:0], CLAMP
+
      phase_gen senses VIP and VIN and drives P1B and P2B. Every control block runs from VREC.
 
 In the positive half cycle the current leaves VIP through MP1 into VDC1,
@@ -38,7 +40,10 @@ through switch 1 into VIN. The negative half cycle uses MP2, VDC2, the
 phase 2 pair and switch 2. A comparator closes its switch once the drain
 falls below its trip point and opens it when the drain rises back through
 it, just before the current reverses. Before the control wakes, Crec charges
-through the pfets and the nfet body diodes.
+through the pfets and the nfet body diodes. When a strong input or a light
+load lifts VREC to about 1.72 V, the clamp shunts the surplus current from
+VREC to VSS and raises CLAMP, so that no device sees more than its 1.8 V
+rating.
 
 Pins
 ----
@@ -64,6 +69,12 @@ Pins
    * - GATE1, GATE2
      - digital out, test
      - switch gates, read by the trim procedure; leave them unloaded in use
+   * - TRIMC[4:0]
+     - digital in, VREC levels
+     - trim code of the clamp's onset, held static; a nominal part takes 01101 (13)
+   * - CLAMP
+     - digital out, VREC levels
+     - high while the clamp's shunt is on, so energy is being thrown away; drives up to 50 fF
 
 Operating conditions
 --------------------

@@ -178,14 +178,14 @@ of commit e9728b6, with every cell from its extracted layout.
      - A clamp on VREC cannot hold the pins within 1.95 V while the R16 kick stands.
      - serious
      - R16 first, then the clamp of the next step with its onset window.
-     - the clamp's rows, not built yet
-     - Open, later step. The kick now leaves at most 58 mV above VREC.
+     - the clamp's whole-circuit pin rows at every corner
+     - Met with the clamp in. See R25 for the figures.
    * - R19
      - The clamp window (onset spread, hysteresis, rise above onset) did not fit between 1.6 and 1.8 V.
      - serious
      - Onset 1.66 to 1.78 V, release at or above 1.63 V, hysteresis at most 30 mV, shunt for 1.5 mA at 1.7 V at slow and 0 C.
-     - the clamp's rows, not built yet
-     - Open, later step.
+     - own rows of signoff/clamp.toml on the extracted clamp
+     - Met. See R27 for the figures.
    * - R20
      - The flip formula was wrong: k capacitors equal to Cp swing it to -kV/(k+2).
      - serious
@@ -214,8 +214,69 @@ of commit e9728b6, with every cell from its extracted layout.
      - A lower pin limit of -0.6 V fails at every cold start.
      - moderate
      - The lower pin limit is the body-diode drop at 1 mA and 0 C, about -0.8 V.
-     - the clamp's pin rows, not built yet
-     - Open, later step.
+     - the clamp's pin rows at every corner
+     - See R25: PIN_MIN_STATUS
+
+Fourth review: the four cells drawn, before the clamp
+------------------------------------------------------
+
+The landing with power_pmos, combiner and phase_gen drawn was read again,
+with its netlists, waveforms and CI on eight and two cores, and with
+whole-circuit runs at higher inputs and lighter loads. R26 belongs to the
+weak-input step and is listed with the fix that the plan carries for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R25
+     - Outside the specification's window the drawn circuit overstressed its devices: VREC 1.90 V at 450 uA into 12 kOhm, 2.14 V into 15 kOhm and 2.11 V at 300 uA into 40 kOhm at every corner, with a second gate pulse in some half cycles at fast.
+     - serious
+     - The clamp (a shunt nfet from VREC to VSS, onset trimmed to 1.72 V), with the CLAMP pin.
+     - own rows clamp_* in signoff/renflux.toml at every corner
+     - R25_STATUS
+   * - R26
+     - A cold start from 180 uA into 12 kOhm cannot settle within 60 cycles by a small change.
+     - serious
+     - Moved to the weak-input step; the least input is measured again first (R31), and the clamp draws at most 0.1 uA from 0.2 to 0.9 V.
+     - the clamp's draw row; the weak-input step's row, not built yet
+     - Open, later step. The clamp's draw below 0.9 V is met (R27).
+   * - R27
+     - The onset window needs a reference within 3.5% at 0.2 uA; an untrimmed resistive divider needs 13 MOhm of xhigh_po, and a MOS level gained 3.4 times spans the window with its threshold spread alone.
+     - serious
+     - A two-transistor reference (eight natives in series into a thick-oxide diode, flat from 0 to 70 C) against a divider of five matched lvt pfets, each in its own well, and a 5-bit onset trim set in the 27 C tester step. Onset also at ss and 70 C and at ff and 0 C.
+     - own rows onset, release and hysteresis at every corner and both crossings, 10 samples; 100 samples recorded by `make clamp-mismatch`
+     - R27_STATUS
+   * - R28
+     - The clamp had no output, while the flip mode must know when it acts.
+     - serious
+     - CLAMP, at VREC levels, high while the shunt is on, with its delay as a row.
+     - own rows flag_onset_delay and flag_release_delay
+     - R28_STATUS
+   * - R29
+     - The efficiency testbench would start every clamped case above the rating, up to 9.7 V at 1 mA into an open load.
+     - serious
+     - Precharge to the lower of the formula and 1.55 V, the VREC and pin rows over every simulated cycle, and a ten-cycle cold start at 1 mA.
+     - the clamped rows
+     - Met. The signed-off cases start at the same level as before (1.245 V at 12 kOhm).
+   * - R30
+     - In clamped operation a switch three codes late reverses about 2% of its charge at ff.
+     - moderate
+     - Reverse charge with both codes three steps late at 450 uA into 15 kOhm, at most 2%.
+     - own row clamp_late_code_reverse
+     - R30_STATUS
+   * - R31
+     - The least input and the sweeps came from an earlier circuit.
+     - moderate
+     - Both run again on the drawn circuit with the clamp, the sweeps to 1 mA and an open load with the clamp in the model.
+     - `make minimum` and `make sweeps`, recorded
+     - R31_STATUS
 
 Status of every row
 -------------------
