@@ -460,3 +460,20 @@ quickly. On the clamp's reference, which carries about 0.1 nA at ss and
 0 C, that conductance pulled REF from 0.32 to 0.29 V, and the whole circuit
 clamped at 1.57 V. The testbench now keeps the default gmin: with KLU, the
 first six cycles at tt and 12 kOhm take 15 s of CPU.
+
+Pins below VSS in a 1 mA cold start
+-----------------------------------
+
+The clamp's cold-start row holds VIP, VIN, VDC1 and VDC2 at or above
+-0.8 V. At 1 mA into an almost open load the drains reach -0.822 V at tt and
+-0.902 V at slow (ss, 0 C), and -0.741 V at fast. Two things take them
+there. Before the control wakes, the whole transducer current returns
+through the body diode of the idle switch, which alone drops 0.84 V at
+0.8 mA and 0 C. Then, near 0.6 V of output, the phase generator wakes and
+closes the combiner pair while VDC1 still stands about 0.7 V above VREC, so
+Cp discharges by about 0.4 V within 50 us and up to 3 mA flows through the
+same diode. A larger diode would gain only about 60 mV for ten times the
+area. The cure that the weak-input step carries, which drives each switch
+from the opposite input until the control wakes, returns this current
+through the switch channel instead. The row stands in signoff/pending until
+then.
