@@ -77,7 +77,7 @@ def main(argv=None):
     split = args.index("--")
     out, corners = Path(args[0]), args[1:split]
     currents = sorted(set(args[split + 1:]), key=spice_number)
-    print("Cold start from an empty Crec, 12 kOhm, mid code 1000, extracted active_switch")
+    print("Cold start from an empty Crec, 12 kOhm, mid code 1000, every cell extracted")
     print("vrec_v, PCE, VCE, gate pulses per switch and cycle and gated share over the last three cycles;")
     print("spread over the last five cycles; wake is the first cycle from which both gates pulse once a cycle")
     print(f"{'corner':<6} {'ip':>5} {'cycles':>6} {'vrec_v':>8} {'spread%':>7} {'pce%':>6} {'vce%':>6} "

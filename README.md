@@ -21,6 +21,8 @@ reflux and the conduction loss.
          |   +-- active_switch 1: MN1, comparator, trim DAC --- VSS    TRIM1[3:0] in, GATE1 out
          +------ active_switch 2: MN2, comparator, trim DAC --- VSS    TRIM2[3:0] in, GATE2 out
 
+ clamp: reference, divider, detector and shunt nfet on VREC --- VSS      TRIMC[4:0] in, CLAMP out
+
  phase_gen senses VIP and VIN and drives P1B and P2B. Every control block is supplied from VREC.
 ```
 
@@ -41,6 +43,16 @@ well sits on VREC, so that the pair's gate charge drains into VREC instead of
 kicking the floating transducer above it. Before the control wakes, Crec
 charges through the pfets and the nfet body diodes.
 
+A strong vibration or a sleeping load would take VREC past the 1.8 V rating
+of the devices, so a clamp holds it down. Its reference is a leakage-based
+two-transistor cell (eight native nfets in series into a thick-oxide diode,
+about 0.34 V and flat from 0 to 70 C), its divider five matched lvt pfets,
+each in its own well, so that the tap is VDDC/5 at any temperature, and its
+detector a weak-inversion pfet pair with a trimmed mirror. When VREC rises
+past the onset, trimmed at 27 C to 1.72 V, an 8 um nfet shunts about
+3 mA from VREC to VSS until VREC falls about 14 mV, and CLAMP stays high
+while it does, so that the sensor node knows energy is being thrown away.
+
 | pin | direction | function |
 |---|---|---|
 | VIP, VIN | analog in | transducer terminals |
@@ -48,6 +60,8 @@ charges through the pfets and the nfet body diodes.
 | VSS | ground | switch sources, substrate |
 | TRIM1[3:0], TRIM2[3:0] | digital in, VREC levels | trim codes of the comparators on VIN and VIP, static, mid code 1000 |
 | GATE1, GATE2 | digital out, test | switch gates, read by the trim procedure |
+| TRIMC[4:0] | digital in, VREC levels | onset trim code of the clamp, static, 01101 for a nominal part |
+| CLAMP | digital out, VREC levels | high while the clamp's shunt is on |
 
 ## Results
 
