@@ -87,13 +87,13 @@ Operating conditions
      - note
    * - output VREC, which is also the supply
      - 0.9 to 1.6 V
-     - set by the source and the load; at most 1.8 V, the rating of the 1.8 V devices
+     - set by the source and the load; above the range the clamp holds it at 1.70 to 1.73 V, below the 1.8 V rating of the 1.8 V devices
    * - transducer current Ip at 120 Hz, Cp 130 nF, Rp 1 MOhm
-     - 300 uA nominal
-     - at least 230 uA at 12 kOhm for active operation from an empty Crec, which gives about 0.99 V
+     - 300 uA nominal, up to 1 mA
+     - at least 230 uA at 12 kOhm for active operation from an empty Crec, see below
    * - load Rrec
-     - 9 to 15 kOhm at 300 uA
-     - 17 kOhm keeps VREC below 1.6 V, 21 kOhm below 1.8 V (model sweep at tt)
+     - 9 to 15 kOhm at 300 uA, up to an open output with the clamp
+     - above about 21 kOhm at 300 uA the clamp takes the surplus (model sweep at every corner)
    * - storage capacitor Crec
      - 10 uF
      - sets a ripple of about 20 mV at 12 kOhm (by hand)
@@ -102,29 +102,29 @@ Operating conditions
      -
    * - trim pins
      - tied to VREC or VSS, directly or through up to 100 kOhm
-     - the code is read once per part on a tester, see below
+     - the codes are read once per part on a tester, see below
 
 The least input for active operation was found with 30- and 60-cycle cold
-starts from an empty Crec at 12 kOhm and mid code, with the extracted
-active_switch (`make minimum`, records/minimum_input.toml, run on the
-sources of commit 1481076, before the power cells were widened and drawn and
-the phase generator changed; the search was not repeated since). At 215 uA both switches wake at every corner
-(after 26, 23 and 12 cycles at tt, slow and fast) and the output reaches
-0.93 V with a PCE of 92 to 96%. At 200 uA the typical part never wakes: the
-pfets and the body diodes hold the output at 0.40 V, below the level at which
-the comparators and the combiner's gate drive start to work, and the PCE is
-24%. The slow part wakes at 200 uA and the fast one at 175 uA. At 215 uA
-the typical output still moves by 0.55% over the last five of 60 cycles,
-more than the 0.5% that the start-up testbench calls settled, while at
-230 uA every corner settles within 60 cycles at 0.99 V with a PCE of 94 to
-96%. So you should treat 230 uA at 12 kOhm, or an output of 0.99 V, as the
-least input, and 215 uA as the edge at which the switches still wake. 
+starts from an empty Crec at 12 kOhm and mid code, with every cell extracted
+and the clamp in (`make minimum`, records/minimum_input.toml, sources of
+commit ca0020f). Both switches wake from 200 uA at tt, from 230 uA at slow
+and from 175 uA at fast. At 215 uA the slow part stays passive at 0.51 V,
+below the level at which its control starts to work, while tt and fast
+settle at 0.93 V with a PCE of 96%. At 230 uA every corner wakes and reaches
+0.99 V with a PCE of 95 to 97%, but the slow part, which wakes only at
+cycle 30, still moves by 0.63% over the last five of 60 cycles, more than
+the 0.5% that the start-up testbench calls settled. So you should treat
+230 uA at 12 kOhm, or an output of about 0.99 V, as the edge at which the
+switches still wake at every corner, and allow more than 60 cycles to settle
+there at slow. An earlier search, on the circuit before the power cells were
+drawn and the clamp added, gave 215 uA to wake and 230 uA to settle.
 
 Below the 0.9 V supply range a rectifier that is already running holds on
 only part of the way. Precharged runs at reduced Ip, 15 cycles each at
-12 kOhm with every cell extracted (`make below`, records/below_range.toml,
-sources of commit e9728b6), give the following over their last three
-cycles.
+12 kOhm with every cell extracted and the clamp in (`make below`,
+records/below_range.toml, sources of commit ca0020f), give the following
+over their last three cycles. Every figure equals that of the run before
+the clamp was added, to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +168,19 @@ input given above.
 Performance
 -----------
 
-Every locked row of the specification holds at every corner and load. The
-figures below come from the CI run of commit 8423004 (`signoff run` of the
+Every locked row of the specification holds at every corner and load, with
+the clamp in. The CI run of commit e53a2a5 (`.ci/run` in a fresh clone,
+`signoff run` of the six configurations) gave SIGNOFF PASS for
+active_switch, power_pmos, combiner, phase_gen and clamp, and SIGNOFF OPEN
+for renflux, whose only failing row is the clamp's own cold-start pin row
+listed in signoff/pending (see the output clamp below). Its figures for the
+rows of the specification agree with the detailed table below, which comes
+from the earlier CI run of commit 8423004, before the clamp, within
+0.06 points of PCE and VCE and 0.01 uA of the quiescent draw, and its
+start-up takes 17 to 25 cycles; the next section gives the run of commit
+e53a2a5 row by row.
+
+The figures of the detailed table come from the CI run of commit 8423004 (`signoff run` of the
 five configurations, every verdict SIGNOFF PASS). `signoff run --release`
 of commit e9728b6 gave the same verdicts and figures that differ only in
 the fourth digit, except the quiescent draw (0.63 uA) and the model's
@@ -503,6 +514,259 @@ contacted on the wrong side in power_pmos, MP11's well ring tied to VDC1 in
 the combiner and the NAND cross-coupling taken from the own half in the
 phase generator (each caught by LVS).
 
+Performance with the clamp
+--------------------------
+
+Each row's worst and best figures over its loads, supplies and samples in
+the CI run of commit e53a2a5, every cell from its extracted layout
+(capacitance only) and joined by the SPICE top level ("extracted circuit"),
+or one extracted cell alone ("extracted block").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 13 13 14
+
+   * - row
+     - limit
+     - source
+     - tt
+     - slow
+     - fast
+   * - PCE, 12 kOhm (pce)
+     - at least 72%
+     - extracted circuit
+     - 97.63%
+     - 97.53%
+     - 97.50%
+   * - VCE, 12 kOhm (vce)
+     - at least 93%
+     - extracted circuit
+     - 97.64%
+     - 97.49%
+     - 97.73%
+   * - reverse charge, 9 to 15 kOhm (reverse_charge)
+     - at most 2%
+     - extracted circuit
+     - 2.5e-5%
+     - 3.5e-5%
+     - 8e-7%
+   * - gate pulses per switch and cycle, 9 to 15 kOhm (function_corners)
+     - exactly 1
+     - extracted circuit
+     - 1
+     - 1
+     - 1
+   * - output after a cold start, 12 kOhm (function_typical)
+     - at least 1.2 V at tt
+     - extracted circuit
+     - 1.297 V
+     -
+     -
+   * - cycles to 90%, 9 to 15 kOhm (startup)
+     - at most 60
+     - extracted circuit
+     - 19 to 23
+     - 22 to 25
+     - 17 to 22
+   * - bias current after ramps, 0.9 to 1.6 V (bias_startup)
+     - at least 90%
+     - extracted block
+     - 99.87%
+     - 99.85%
+     - 99.90%
+   * - trimmed offset, 10 samples, 0.9 to 1.6 V (offset_trimmed)
+     - within 3 mV
+     - extracted circuit
+     - -0.74 to +0.69 mV
+     - -0.86 to +0.57 mV
+     - -0.61 to +1.10 mV
+   * - trimmed offset, block alone, 0.9 to 1.6 V (active_switch: offset_trimmed)
+     - within 3 mV
+     - extracted block
+     - -0.47 to +0.71 mV
+     - -0.41 to +0.68 mV
+     - -0.61 to +0.78 mV
+   * - trimmed offset, block alone, 1.8 V (active_switch: offset_trimmed_1v8, own row)
+     - within 3 mV
+     - extracted block
+     - -0.26 to +0.81 mV
+     - -0.24 to +0.79 mV
+     - -0.41 to +0.86 mV
+   * - quiescent draw at 1.3 V, the clamp's detector included (quiescent)
+     - at most 8 uA at tt
+     - extracted circuit
+     - 0.62 uA
+     -
+     -
+   * - model PCE less transistor PCE, 12 kOhm (model_pce)
+     - within 3 points at tt
+     - model against extracted circuit
+     - +0.09 points
+     -
+     -
+   * - non-overlap of P1B and P2B, 0.9 to 1.6 V / 1.8 V (phase_gen: nonoverlap, own row)
+     - 0.3 to 5 us
+     - extracted block
+     - 0.78 to 2.54 / 0.71 to 0.73 us
+     - 0.98 to 4.03 / 0.91 to 1.00 us
+     - 0.52 to 1.44 / 0.57 to 0.60 us
+   * - highest VREC, 1 mA cold start into 10 MOhm (clamp_coldstart_vrec, own row)
+     - at most 1.8 V
+     - extracted circuit
+     - 1.722 V
+     - 1.731 V
+     - 1.722 V
+   * - highest pin, the same (clamp_coldstart_pin_max, own row)
+     - at most 1.95 V
+     - extracted circuit
+     - 1.788 V
+     - 1.750 V
+     - 1.738 V
+   * - lowest pin, the same (clamp_coldstart_pin_min, own row)
+     - at least -0.8 V
+     - extracted circuit
+     - -0.822 V, missed
+     - -0.902 V, missed
+     - -0.741 V
+   * - highest VREC / pin and lowest pin, 1 mA into 9 kOhm (clamp_9k_*, own rows)
+     - 1.8 V / 1.95 V / -0.8 V
+     - extracted circuit
+     - 1.721 / 1.769 / -0.052 V
+     - 1.729 / 1.759 / -0.052 V
+     - 1.721 / 1.737 / -0.052 V
+   * - highest VREC, 450 uA into 15 kOhm and 300 uA into 40 kOhm (clamp_15k_vrec, clamp_40k_vrec, own rows)
+     - at most 1.8 V
+     - extracted circuit
+     - 1.717 V
+     - 1.723 V
+     - 1.720 V
+   * - gate pulses, the same two cases (clamp_15k_gate_pulses, clamp_40k_gate_pulses, own rows)
+     - exactly 1
+     - extracted circuit
+     - 1
+     - 1
+     - 1
+   * - forward charge with the gate on, the same two cases (own rows)
+     - at least 95%
+     - extracted circuit
+     - 99.88%
+     - 99.995%
+     - 99.88%
+   * - reverse charge, codes 11, 450 uA into 15 kOhm (clamp_late_code_reverse, own row)
+     - at most 2%
+     - extracted circuit
+     - 0.51%
+     - 0.41%
+     - 0.69%
+
+The CI run of commit e53a2a5 also caught all nine planted faults: the three
+of the whole circuit listed below (quiescent, bias_startup, vce), the
+clamp's trim pins wired in the reverse bit order at the top level, which the
+row clamp_9k_vrec catches, and one layout slip in each of the five drawn
+cells, the clamp's being one trim unit of bit 0 joined to bit 1's switch
+(each caught by LVS).
+
+Output clamp
+------------
+
+The clamp keeps VREC, and with it every pin, below the 1.8 V rating of the
+devices when the transducer delivers more than the load takes. Its detector
+compares a tap of VDDC with a reference. The reference is a two-transistor
+cell: eight native nfets in series with their gates on VSS leak into a
+thick-oxide diode, which settles at about 0.34 V and moves by at most 5 mV
+from 0 to 70 C; it needs no start-up and draws a few nA. The tap is the
+bottom of a stack of five identical lvt pfets, each in its own n-well tied
+to its own source, so it is VDDC / 5 at any temperature and process. An lvt
+pfet pair in weak inversion compares the two, with a mirror of identical
+units whose ratio is the trim (see the trim procedure), and a second stage
+of the same unit device trips where the pair balances. A Schmitt trigger
+drives the shunt's gate and CLAMP, and while clamped one more diode unit
+joins the mirror, which gives the release its 10 to 18 mV of hysteresis.
+The shunt is an 8 um nfet (four 2 um fingers) from VREC to VSS.
+
+Below 0.9 V the whole clamp draws at most 54 nA at any corner, at 1.3 V and
+typical 11 nA (counted in the quiescent draw), and while VREC ramps up in
+10 us or 10 ms the shunt passes at most 9 nA. Once VREC passes the onset,
+the shunt sinks 2.6 to 3.4 mA, more than the transducer's 1 mA peak, so
+VREC falls to the release, the shunt lets go, and VREC rises again: it
+cycles in a band of about 14 mV just below 1.72 V for as long as the surplus
+lasts, and CLAMP pulses with it. With Ip up to 1 mA and the load from 9 kOhm
+to an open output, VREC stays at or below 1.731 V and the pins at or below
+1.788 V at every corner.
+
+The clamp's own rows, on the extracted cell alone (signoff/clamp.toml, CI
+run of commit e53a2a5, 10 mismatch samples where the row says so):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 15 15
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - onset after trim at 27 C, VREC at which the shunt first sinks 10 uA on a 2 V/s rise, 10 samples (onset)
+     - 1.66 to 1.78 V
+     - 1.713 to 1.733 V over all three corners
+     - ss at 70 C: 1.714 to 1.727 V
+     - ff at 0 C: 1.707 to 1.729 V
+   * - release on the 2 V/s fall, 10 samples (release)
+     - at least 1.63 V
+     - from 1.697 V over all three corners
+     - ss at 70 C: from 1.698 V
+     - ff at 0 C: from 1.695 V
+   * - onset less release (hysteresis)
+     - at most 30 mV
+     - 12.0 to 17.4 mV over all three corners
+     - ss at 70 C: up to 17.6 mV
+     - ff at 0 C: up to 16.0 mV
+   * - trim code of the part without mismatch (trim_code_*)
+     - 13 / 21 / 7
+     - 13
+     - 21
+     - 7
+   * - delay to the shunt's 10 uA and to CLAMP, step 1.60 to 1.80 V and back (onset_delay, release_delay and the flag's)
+     - at most 100 us
+     - 17.6 to 61.0 us over all three corners, longest at slow
+     -
+     -
+   * - shunt current at 1.63 V, detector held clamped (shunt_current)
+     - at least 1.1 mA
+     - 2.92 to 3.42 mA over all three corners
+     - ss at 70 C: 2.64 mA
+     -
+   * - largest shunt current during 10 us and 10 ms ramps to 1.6 V (ramp_shunt_*)
+     - at most 100 nA
+     - 7.2 nA
+     - 9.0 nA
+     - 4.6 nA
+   * - whole draw from 0.2 to 0.9 V (draw_low)
+     - at most 100 nA
+     - up to 54 nA over all three corners, at fast
+     -
+     -
+   * - draw at 1.3 V (draw_1v3)
+     - at most 200 nA at tt
+     - 11.3 nA
+     -
+     -
+   * - area (clamp.area_um2)
+     - reported
+     - 3128 um2
+     -
+     -
+
+One own row is not met. In a 1 mA cold start into an open load the lowest
+pin reaches -0.822 V at tt and -0.902 V at slow against -0.8 V (met at fast,
+-0.741 V). Before the control wakes, the whole current returns through the
+body diode of the idle switch, which alone drops 0.84 V at 0.8 mA and 0 C,
+and when the phase generator wakes near 0.6 V of output the combiner closes
+while VDC1 stands 0.7 V above VREC, so Cp discharges and up to 3 mA more
+flows through that diode. The row stands in signoff/pending; the weak-input
+step, which drives each switch from the opposite input before the control
+wakes, returns that current through the switch channel.
+
 Efficiency against load and Ip
 ------------------------------
 
@@ -519,11 +783,15 @@ supply and current, the on-resistance, trip point and delays of the extracted
 active_switch from a drain ramp driven as the transducer drives it, the
 switch's body diode, and the control draw from the quiescent testbench.
 
-At tt and 12 kOhm the model's testbench (in the CI run above, with every
-cell extracted) gives the split below. The model's PCE is 97.73% against
-97.64% from the transistor transient of the same run, so it errs by
+At tt and 12 kOhm the model's testbench (in the CI run of commit e53a2a5,
+with every cell extracted) gives the split below. The model's PCE is 97.71%
+against 97.63% from the transistor transient of the same run, so it errs by
 +0.09 points (row model_pce, limit 3 points). Its VCE is 97.96% against
-97.64%.
+97.64%. The model also holds the clamp: from the clamp's block simulation at
+the same corner and nominal code it takes the onset (1.716 V at tt), the
+release (1.703 V) and the shunt's current (3.5 mA), and where the half
+cycle's charge balance would put the output above the band, it holds the
+output at the band's middle and counts the surplus as the clamp's loss.
 
 .. list-table::
    :header-rows: 1
@@ -531,11 +799,11 @@ cell extracted) gives the split below. The model's PCE is 97.73% against
    * - share of the input power (model, tt, 12 kOhm)
      - points
    * - output (PCE)
-     - 97.73
+     - 97.71
    * - nfet switch conduction (65 Ohm)
      - 1.19
-   * - quiescent draw of the control (0.61 uA)
-     - 0.55
+   * - quiescent draw of the control, the clamp's detector included (0.62 uA)
+     - 0.56
    * - combiner pair conduction (20 Ohm at 200 uA)
      - 0.37
    * - pfet conduction (5.9 Ohm at 200 uA)
@@ -546,69 +814,87 @@ cell extracted) gives the split below. The model's PCE is 97.73% against
      - 0.001
    * - combiner gate charge
      - 0.0003
+   * - clamp (output below the onset)
+     - 0
    * - reverse charge and body diode after an early turn-off
      - 0 (trip point -1.10 mV, turn-off delay 29 us: the switch opens with forward current still flowing)
 
 The conduction losses dominate, and the switch's share is the price of its
 deliberately small size (see the changes from the published design).
 
-`make sweeps` runs the model over the load (5 to 30 kOhm at 300 uA) and
-over Ip (100 to 600 uA at 12 kOhm) at each corner, with the parameters of
-the model testbench at that corner, and checks it against the efficiency
-testbench on transistors (extracted active_switch) at both ends and the
-middle of each sweep. Each transistor run starts at the model's output, and
-the record keeps the drift of the output over its measured cycles. The
-figures below come from the `make sweeps` run on the sources of commit
-1481076 (records/sweeps.toml). A model point takes about 1 s, a transistor
-run 30 to 160 s of CPU.
+`make sweeps` runs the model over the load (5 kOhm to an open output of
+10 MOhm at 300 uA) and over Ip (100 uA to 1 mA at 12 kOhm) at each corner,
+with the parameters of the model testbench at that corner, and checks it
+against the efficiency testbench on the extracted circuit at both ends and
+the middle of each sweep. Each transistor run starts at the model's output,
+but at most at 1.55 V, and runs until the model's output is reached and
+three cycles more. The figures below come from the `make sweeps` run on the
+sources of commit ca0020f (records/sweeps.toml). A model point takes about
+1 s, a transistor run 60 to 400 s of CPU.
 
 .. list-table::
    :header-rows: 1
 
    * - point
-     - output (transistors)
+     - VREC (transistors)
+     - model VREC less transistors
      - model PCE less transistors, tt / slow / fast
      - model VCE less transistors, tt / slow / fast
-   * - 17.5 kOhm, 300 uA
-     - 1.59 V
-     - +0.03 / -0.00 / +0.04 points
-     - +0.01 / +0.01 / +0.01 points
-   * - 30 kOhm, 300 uA
-     - 1.98 V
-     - +0.01 / +0.02 / +0.09 points
-     - +0.02 / +0.01 / +0.02 points
-   * - 350 uA, 12 kOhm
-     - 1.52 V
-     - -0.01 / -0.01 / +0.03 points
-     - +0.01 / +0.00 / +0.01 points
-   * - 600 uA, 12 kOhm
-     - 2.61 V
-     - +0.00 / +0.03 / +0.03 points
-     - +0.03 / +0.03 / +0.03 points
    * - 5 kOhm, 300 uA
-     - 0.70 to 0.72 V
-     - -0.79 / +1.29 / -0.56 points
-     - -0.62 / +13.42 / -0.57 points
+     - 0.71 to 0.72 V
+     - -1.7 to +11.8 mV
+     - -0.99 / -0.47 / -0.47 points
+     - -0.95 / +0.09 / -0.55 points
+   * - 30 kOhm, 300 uA (clamped)
+     - 1.700 to 1.701 V
+     - +4.4 to +7.6 mV
+     - +11.46 / -3.17 / -13.39 points
+     - +0.64 / +0.86 / +0.31 points
+   * - 10 MOhm, 300 uA (clamped)
+     - 1.696 to 1.707 V
+     - +4.2 to +17.4 mV
+     - +10.32 / +2.10 / -12.07 points
+     - +0.69 / +0.68 / +0.62 points
    * - 100 uA, 12 kOhm
-     - 0.18 to 0.33 V, falling
-     - +3.14 / +0.09 / +3.23 points
-     - +2.43 / +0.94 / +3.85 points
+     - 0.23 to 0.34 V, falling
+     - +42 to +55 mV
+     - +3.28 / +0.92 / +2.74 points
+     - +1.42 / +1.00 / +4.96 points
+   * - 450 uA, 12 kOhm (clamped)
+     - 1.694 to 1.697 V
+     - +5.1 to +8.9 mV
+     - +0.05 / +5.46 / +3.82 points
+     - +0.59 / +0.91 / +0.53 points
+   * - 1 mA, 12 kOhm (clamped)
+     - 1.701 to 1.706 V
+     - +2.4 to +5.7 mV
+     - +0.73 / +2.33 / -1.98 points
+     - +0.83 / +1.05 / +0.58 points
 
-Wherever the switches work, the model agrees with the transistors within
-0.1 point. Two kinds of point lie outside the operating conditions and
-agree less well. At 5 kOhm the output is 0.70 to 0.72 V, below the 0.9 V supply
-range: at slow each switch closes twice a cycle, which the model does not
-describe, and the spike of the second closing sets the transistors' peak
-input, so their VCE reads 13 points lower. At 100 uA the rectifier is
-passive, its output was still falling by 6 to 7% over the measured cycles,
-and the model's passive description (switch as its body diode) errs by up to
-3.2 points. The points at 30 kOhm and 600 uA lie above 1.8 V, beyond the
-rating of the 1.8 V devices, and show the model's range only.
+The clamp takes over at about 21 kOhm at 300 uA, and just above 300 uA at
+12 kOhm, at every corner. From there on VREC stays in the clamp's band, and
+the model places it within 18 mV of the transistors. The PCE of a clamped
+point is the load's small share of a large input and is read over only two
+or three cycles, while VREC cycles through the clamp's band of about 14 mV.
+The energy that Crec gains or loses over the measured cycles is then of the
+same order as the load's, so the PCE of a single
+clamped run moves by several points with the window, and the model's PCE
+there agrees only within about 13 points (at 10 MOhm the transistors' PCE
+even reads negative at tt and slow). The model's VCE agrees within
+1.1 points at every clamped point. At 5 kOhm and at 100 uA the output is
+below the 0.9 V supply range: at 5 kOhm the model agrees within 1 point, and
+at 100 uA the rectifier is passive, its output still falling by 5 to 7% over
+the measured cycles, and the model's passive description errs by up to
+3.3 points. The operating range of Ip and the load now reaches 1 mA and an
+open output, because the clamp keeps VREC and the pins below their rating
+there.
 
 The Ip sweep shows the rectifier already running. Below about 200 uA the
 model keeps the switches active as long as the output stays above the
 least supply at which the switch works, but from an empty Crec the
-rectifier does not wake below 215 uA (see the operating conditions).
+rectifier does not wake below 230 uA at every corner (see the operating
+conditions). The shaded bands in the lower right plot of each figure are the
+clamp's band (release to onset) at each corner, from the model testbench.
 
 .. image:: sweep_load.png
 
@@ -750,18 +1036,56 @@ in weak inversion. The code chosen at 27 C and 1.3 V keeps the trip point
 within 3 mV of the design threshold from 0 to 70 C and from 0.9 to 1.6 V
 (see the performance table).
 
+Clamp onset trim
+~~~~~~~~~~~~~~~~
+
+The clamp's onset is trimmed in the same 27 C step, after the comparators.
+The code on TRIMC[4:0] sets 8 + code output units of the detector's mirror
+against 20 diode units, so the onset rises with the code, by about 16 mV a
+step at code 0 and 5 mV at code 31 (about 8 mV near the nominal code 13).
+The target is 1.72 V, the middle of the 1.66 to 1.78 V window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - forced or read
+   * - VREC
+     - forced through at most 1 Ohm, with 1 uF or more on the pin
+   * - VIP, VIN
+     - held at VREC, so that no switch or pfet conducts
+   * - TRIMC[4:0]
+     - set to the code being read
+   * - CLAMP
+     - read at VREC / 2, loaded by at most 50 fF
+
+Each read ramps VREC up at 20 V/s (at most) from 1.40 V, or from 60 mV below
+the onset that the nearest code already read predicts, and records VREC at
+the rising edge of CLAMP; a read with more than one rising edge fails. A
+ramp this slow reads within about 1 mV of a static read. The code is chosen
+by a binary search over the five bits and then the nearer of the two codes
+that bracket 1.72 V, so a part takes five to seven reads of about 10 ms
+each. Fail the part if the target lies beyond code 0 or 31 or if the chosen
+code's onset lies more than 10 mV from 1.72 V. The same steps run in
+renflux/clamp.py, which the clamp's sign-off runs at every corner and
+mismatch sample. Over 100 mismatch samples at tt and 27 C (`make
+clamp-mismatch`, records/clamp_mismatch.toml, sources of commit ca0020f,
+extracted clamp) the codes spread from 9 to 18 (sigma 1.6), and the trimmed
+onset lay between 1.710 and 1.727 V, the release between 1.695 and 1.714 V
+and the hysteresis between 10.5 and 17.4 mV.
+
 Layout
 ------
 
 .. image:: layout.png
 
-The four drawn cells at one scale, left to right: active_switch, power_pmos,
-combiner and phase_gen (written by `make layout-png`). Each is drawn by its
-own Magic script in layout/, with a p-tap guard ring on VSS and its pins on
-the boundary. Both switches are instances of active_switch, so the drawn
-cells add up to 26943 um2 (0.027 mm2). The cells are joined by the SPICE top
-level, whose wires carry estimated loads. The areas are the figures
-CELL.area_um2 of the release run of commit e9728b6.
+The five drawn cells at one scale, left to right: active_switch, power_pmos,
+combiner, phase_gen and clamp (written by `make layout-png`). Each is drawn
+by its own Magic script in layout/, with a p-tap guard ring on VSS and its
+pins on the boundary. Both switches are instances of active_switch, so the
+drawn cells add up to 30071 um2 (0.030 mm2). The cells are joined by the
+SPICE top level, whose wires carry estimated loads. The areas are the
+figures CELL.area_um2 of the CI run named in the performance section.
 
 .. list-table::
    :header-rows: 1
@@ -782,6 +1106,9 @@ CELL.area_um2 of the release run of commit e9728b6.
    * - phase_gen
      - 4124 um2
      - the two accumulation capacitors along the bottom, one row of small devices above them with the two halves mirrored, and the snake resistors of each half at its outer end
+   * - clamp
+     - 3128 um2
+     - the thick-oxide reference diode along the bottom, the detector's mirror as one array of identical units with the bits spread about its centre and dummies around it, the MIM capacitor above it, the row of eight natives, the five divider pfets in their own wells, the input pair in one well (dummy, A, B, B, A, dummy), and the control with the shunt in the top right corner next to the VREC and VSS pins
 
 Changes from the published design
 ---------------------------------
@@ -811,6 +1138,9 @@ Changes from the published design
    * - phase generator
      - two pulses derived from the input cycle
      - a cross-coupled NAND pair with RC delay chains, driven from VIP and VIN through input stages that trip at 0.58 to 0.73 VDD, so that a phase engages before the rising input reaches VREC. Each output turns its pair off through a 440 kOhm poly resistor, a 1 us edge, so that the pair drains its channel charge into VREC while it still conducts; a fast edge kicked the floating transducer 0.25 to 0.41 V above VREC. The non-overlap is 0.5 to 4 us over corners and supplies
+   * - output clamp
+     - none
+     - a shunt from VREC to VSS with a trimmed onset of 1.72 V and a CLAMP flag, because SKY130's 1.8 V devices would otherwise see up to the transducer's open-circuit amplitude with a light load or a strong input. The reference is a leakage-based two-transistor cell and the divider a stack of matched pfets, which together draw about 10 nA at 1.3 V; a resistive divider for that current would need about 13 MOhm of poly
 
 What is not covered
 -------------------
@@ -818,11 +1148,17 @@ What is not covered
 - The flip-capacitor stage that would recycle Cp's charge is later work.
 - The cells are drawn, but the whole IP is not yet one drawn cell: the wires
   between the cells are estimated loads in the SPICE top level.
-- VREC has no limit yet. With the load off or a strong input it rises past
-  the 1.8 V rating of the devices; the over-voltage clamp is later work.
+- In a cold start at 1 mA the drains fall to -0.82 V at tt and -0.90 V at
+  slow before the control wakes, below the -0.8 V of the clamp's cold-start
+  row (met at fast, -0.74 V). The body diode of the idle switch alone drops
+  0.84 V at 0.8 mA and 0 C, and the combiner's first closing adds up to 2 mA
+  from Cp. The row stands open in signoff/pending until the switches are
+  driven from the opposite input before the control wakes.
+- The clamp's PCE in the sweeps is read over only two or three cycles of a
+  cycling band, so it is not a steady-state figure (see the sweeps).
 - The comparator noise is an estimate from .noise, because ngspice has no
   periodic noise analysis and its devices are silent in transient.
 - The loss model reads the trip point and delays at 1.3 V and uses them at
   every output, and it assumes that both half cycles are alike.
-- Points of the sweeps above 1.8 V of output lie beyond the rating of the
-  1.8 V devices and are shown for the model's range only.
+- The loss model holds VREC at the middle of the clamp's band and does not
+  describe the band's cycling.

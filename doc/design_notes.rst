@@ -477,3 +477,25 @@ area. The cure that the weak-input step carries, which drives each switch
 from the opposite input until the control wakes, returns this current
 through the switch channel instead. The row stands in signoff/pending until
 then.
+
+Clamp release chatter
+---------------------
+
+On a slow fall of VREC the first clamp released, closed again and released
+up to five times. YB rises on a few nA, so the inverter after it left ON
+near mid-rail for microseconds: the shunt's driver let go while the
+hysteresis unit was still half on, and the 3 mV that VREC bounced through the
+1 Ohm source closed the shunt again. A Schmitt trigger now takes YB to ON,
+so the shunt and the hysteresis unit switch together; the onset routine
+found no second edge in any sample since.
+
+A net named like a drawn cell
+-----------------------------
+
+Once the clamp had its layout key, the efficiency testbench lost its probe
+of VDC1 with "no such vector xdut.xcore_vdc1". signoff read the instance
+lines of the top level and of the testbenches, which name the net CLAMP, as
+instances of the drawn cell clamp, and renamed the probes below them as it
+does inside an extracted cell. The core's flag net and the testbenches' own
+flag net are now named FLAG; the IP's pin is still CLAMP, joined to FLAG by
+its estimated wire.

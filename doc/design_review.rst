@@ -215,7 +215,7 @@ of commit e9728b6, with every cell from its extracted layout.
      - moderate
      - The lower pin limit is the body-diode drop at 1 mA and 0 C, about -0.8 V.
      - the clamp's pin rows at every corner
-     - See R25: PIN_MIN_STATUS
+     - Not met at tt and slow. The lowest pin in a 1 mA cold start is -0.822 V at tt and -0.902 V at slow, -0.741 V at fast, because the body diode alone drops 0.84 V at 0.8 mA and 0 C and the combiner's first closing adds up to 2 mA from Cp; open in signoff/pending until the weak-input step's gate drive.
 
 Fourth review: the four cells drawn, before the clamp
 ------------------------------------------------------
@@ -240,7 +240,7 @@ weak-input step and is listed with the fix that the plan carries for it.
      - serious
      - The clamp (a shunt nfet from VREC to VSS, onset trimmed to 1.72 V), with the CLAMP pin.
      - own rows clamp_* in signoff/renflux.toml at every corner
-     - R25_STATUS
+     - Met except the lowest pin in the 1 mA cold start (R24). VREC at most 1.731 V and the pins at most 1.788 V at every corner, one gate pulse a half cycle and at least 99.88% of the forward charge with the gate on at 450 uA into 15 kOhm and 300 uA into 40 kOhm (CI run of commit e53a2a5, extracted circuit).
    * - R26
      - A cold start from 180 uA into 12 kOhm cannot settle within 60 cycles by a small change.
      - serious
@@ -252,13 +252,13 @@ weak-input step and is listed with the fix that the plan carries for it.
      - serious
      - A two-transistor reference (eight natives in series into a thick-oxide diode, flat from 0 to 70 C) against a divider of five matched lvt pfets, each in its own well, and a 5-bit onset trim set in the 27 C tester step. Onset also at ss and 70 C and at ff and 0 C.
      - own rows onset, release and hysteresis at every corner and both crossings, 10 samples; 100 samples recorded by `make clamp-mismatch`
-     - R27_STATUS
+     - Met. Onset 1.707 to 1.733 V, release from 1.695 V, hysteresis 11.5 to 17.6 mV over every corner and both crossings, 10 samples each, extracted clamp; 100 samples at tt: onset 1.710 to 1.727 V, release 1.695 to 1.714 V.
    * - R28
      - The clamp had no output, while the flip mode must know when it acts.
      - serious
      - CLAMP, at VREC levels, high while the shunt is on, with its delay as a row.
      - own rows flag_onset_delay and flag_release_delay
-     - R28_STATUS
+     - Met. CLAMP follows the shunt within 0.03 us; onset and release delays 17.6 to 61.0 us at every corner.
    * - R29
      - The efficiency testbench would start every clamped case above the rating, up to 9.7 V at 1 mA into an open load.
      - serious
@@ -270,13 +270,13 @@ weak-input step and is listed with the fix that the plan carries for it.
      - moderate
      - Reverse charge with both codes three steps late at 450 uA into 15 kOhm, at most 2%.
      - own row clamp_late_code_reverse
-     - R30_STATUS
+     - Met. 0.41 to 0.69% (fast worst).
    * - R31
      - The least input and the sweeps came from an earlier circuit.
      - moderate
      - Both run again on the drawn circuit with the clamp, the sweeps to 1 mA and an open load with the clamp in the model.
      - `make minimum` and `make sweeps`, recorded
-     - R31_STATUS
+     - Recorded (sources of commit ca0020f). The switches wake from 230 uA at every corner (200 at tt, 175 at fast); the slow part at 230 uA moves 0.63% over its last five of 60 cycles. The sweeps reach 1 mA and an open load; the model places VREC within 18 mV of the transistors at every clamped point, and its PCE within 13 points there (records/sweeps.toml).
 
 Status of every row
 -------------------
