@@ -146,11 +146,12 @@ Third review: after the specification
 -------------------------------------
 
 The signed-off circuit was read again, with whole-circuit runs outside the
-project's own cases, before the rest of the IP was drawn. R18 to R21 and R24
-belong to the over-voltage clamp and the flip-capacitor mode, which are later
-steps and are not built yet; they are listed with the fix that the plan
-carries for them. The status column gives the state after the sign-off run
-of commit e9728b6, with every cell from its extracted layout.
+project's own cases, before the rest of the IP was drawn. R18, R19 and R24
+belong to the over-voltage clamp, whose status comes from the CI run of
+commit e53a2a5; R20 and R21 belong to the flip-capacitor mode, a later step
+not built yet, and are listed with the fix that the plan carries for them.
+The other statuses give the state after the sign-off run of commit e9728b6,
+with every cell from its extracted layout.
 
 .. list-table::
    :header-rows: 1
