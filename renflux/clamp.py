@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from renflux.trim import Ngspice, SimulationError, environment, falling_edges, nearer_code, pwl
+from renflux.trim import (OPEN_OHM, TRIM_OHM, Ngspice, SimulationError, environment, falling_edges,
+                          nearer_code, pwl)
 from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_number
 
 # The tester trims at 27 C to the code whose onset lies nearest 1.72 V
@@ -69,8 +70,6 @@ FAST_REC_F = 1e-6
 STRAP_OHM = 2
 STRAP_F = 50e-15
 FLAG_F = 50e-15
-TRIM_OHM = 100e3
-OPEN_OHM = 1e12
 
 VECTORS = ["v(vrec)", "v(clamp)", "i(vshunt)"]
 

@@ -14,7 +14,7 @@ import numpy as np
 
 from renflux import rectifier
 from renflux.model import Grid, Load, Parameters, Source, Table, solve
-from renflux.trim import CLAMP_CODES, environment, falling_edges, ngspice_errors
+from renflux.trim import CLAMP_CODES, clamp_pins, environment, falling_edges, ngspice_errors
 from renflux.waveform import MeasureError, print_figures, read_wrdata, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,7 +83,6 @@ SHUNT_SUPPLIES = tuple(round(1.5 + 0.025 * index, 3) for index in range(13))
 SHUNT_HOLD_S = 200e-6
 SHUNT_V_PER_S = 100.0
 SHUNT_PAST_V = 0.02
-CLAMP_PIN_OHM = 100e3
 
 
 class SimulationError(MeasureError):
@@ -367,13 +366,6 @@ def clamp_code(process):
     return code
 
 
-def clamp_pins(code):
-    """Each trim pin through 100 kOhm to VREC for a 1, to VSS for a 0."""
-    if not isinstance(code, int) or not 0 <= code <= 31:
-        raise MeasureError(f"clamp code {code!r} is out of range")
-    return [f"Rtc{bit} TC{bit} {'VREC' if (code >> bit) & 1 else '0'} {CLAMP_PIN_OHM:g}" for bit in (4, 3, 2, 1, 0)]
-
-
 def band_points():
     """Forced VREC of the band read, with its top and stop times."""
     top_time = (BAND_TOP_V - BAND_BOTTOM_V) / BAND_V_PER_S
@@ -387,7 +379,7 @@ def band_deck(header, netlist, code):
     lines += ["* VREC forced through 1 Ohm, the detector fed through the strap",
               f"Vforce FORCE 0 pwl({drive})", "Rforce FORCE VREC 1", "Crec VREC 0 10u", "Vshunt VREC PIN 0",
               "Rstrap VREC VDDC 2", "Cstrap VDDC 0 50f", "",
-              f"* trim pins at code {code}", *clamp_pins(code), "",
+              f"* trim pins at code {code}", *clamp_pins(code, pin="TC", name="Rtc"), "",
               "Xdut PIN VDDC 0 CLAMP TC4 TC3 TC2 TC1 TC0 clamp", "Cflag CLAMP 0 50f", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTIONS,
               f"tran {BAND_STEP_S:g} {stop:.9g} 0 {BAND_STEP_S:g}",
@@ -439,7 +431,7 @@ def shunt_deck(header, netlist, code):
               f"Vforce FORCE 0 pwl(0 {SHUNT_SUPPLIES[0]} {SHUNT_HOLD_S:g} {SHUNT_SUPPLIES[0]} {stop:.9g} {top:.9g})",
               "Rforce FORCE VREC 1", "Crec VREC 0 1u", "Vshunt VREC PIN 0",
               f"Vdetect DETECT 0 dc {SHUNT_DETECT_V}", "Rstrap DETECT VDDC 2", "Cstrap VDDC 0 50f", "",
-              f"* trim pins at code {code}", *clamp_pins(code), "",
+              f"* trim pins at code {code}", *clamp_pins(code, pin="TC", name="Rtc"), "",
               "Xdut PIN VDDC 0 CLAMP TC4 TC3 TC2 TC1 TC0 clamp", "Cflag CLAMP 0 50f", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTIONS,
               f"tran 2u {stop:.9g} 0 5u",

@@ -313,15 +313,11 @@ def trim_pins(comparators):
     return lines
 
 
-def clamp_pins(code):
-    """Pull-up or pull-down resistor of each clamp trim pin, set to code."""
-    if not 0 <= code <= 31:
-        raise MeasureError(f"clamp code {code} is out of range")
-    lines = []
-    for bit in (4, 3, 2, 1, 0):
-        high = (code >> bit) & 1
-        lines.append(f"Rtrimc{bit} TRIMC{bit} {'VREC' if high else '0'} {TRIM_OHM:g}")
-    return lines
+def clamp_pins(code, pin="TRIMC", name="Rtrimc"):
+    """Each clamp trim pin through TRIM_OHM to VREC for a 1, to VSS for a 0."""
+    if not isinstance(code, int) or not 0 <= code <= 31:
+        raise MeasureError(f"clamp code {code!r} is out of range")
+    return [f"{name}{bit} {pin}{bit} {'VREC' if (code >> bit) & 1 else '0'} {TRIM_OHM:g}" for bit in (4, 3, 2, 1, 0)]
 
 
 def ngspice_errors(lines):

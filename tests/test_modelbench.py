@@ -332,10 +332,10 @@ def test_clamp_code_pins_and_quiescent_rewrite():
     assert [modelbench.clamp_code(process) for process in ("tt", "SS", "ff")] == [13, 21, 7]
     with pytest.raises(MeasureError, match="no clamp code"):
         modelbench.clamp_code("sf")
-    assert modelbench.clamp_pins(13) == ["Rtc4 TC4 0 100000", "Rtc3 TC3 VREC 100000", "Rtc2 TC2 VREC 100000",
+    assert modelbench.clamp_pins(13, pin="TC", name="Rtc") == ["Rtc4 TC4 0 100000", "Rtc3 TC3 VREC 100000", "Rtc2 TC2 VREC 100000",
                                          "Rtc1 TC1 0 100000", "Rtc0 TC0 VREC 100000"]
     with pytest.raises(MeasureError, match="out of range"):
-        modelbench.clamp_pins(32)
+        modelbench.clamp_pins(32, pin="TC", name="Rtc")
     text = "".join(f"Rtc{bit} TRIMC{bit} {'VDDC' if bit in (3, 2, 0) else '0'} 100k\n" for bit in (4, 3, 2, 1, 0))
     pins = modelbench.quiescent_pins(text, 21).splitlines()
     assert pins == ["Rtc4 TRIMC4 VDDC 100k", "Rtc3 TRIMC3 0 100k", "Rtc2 TRIMC2 VDDC 100k", "Rtc1 TRIMC1 0 100k",
