@@ -80,7 +80,6 @@ Xdut VIP VIN VREC 0 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_3 TRIM2_2 TRIM2_1 TRIM
 set num_threads=1
 save v(VIP) v(VIN) v(VREC) v(GATE1) v(GATE2) i(Vsense_p) i(Vsense_n) v(xdut.xcore.vdc1) v(xdut.xcore.vdc2)
 
-
 * Integrate with Gear at the efficiency testbench's tolerances. Its own
 * time-step control shortens the steps at each comparator and phase edge,
 * so the step is capped at only 20 us. Looser tolerances showed false second

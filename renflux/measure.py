@@ -24,11 +24,10 @@ def main(argv=None):
             figures = rectifier.quiescent(data, freq, args.settle)
         else:
             rrec, crec = spice_number(args.rrec), spice_number(args.crec)
+            data = read_wrdata(args.data, rectifier.WAVEFORM_VECTORS)
             if args.bench == "efficiency":
-                data = read_wrdata(args.data, rectifier.EFFICIENCY_VECTORS)
                 figures = rectifier.efficiency(data, rrec, crec, freq, args.settle, outputs=True)
             else:
-                data = read_wrdata(args.data, rectifier.STARTUP_VECTORS)
                 figures = rectifier.startup(data, rrec, crec, freq)
         print_figures(figures)
     except MeasureError as error:

@@ -22,10 +22,10 @@ SWITCHES = (("v(vin)", "v(gate1)", "i(vsense_n)"),
 VECTORS = ["v(vip)", "v(vin)", "v(vrec)", "v(gate1)", "v(gate2)", "i(vsense_p)", "i(vsense_n)"]
 
 # The outputs of the input pfets, inside the top level, which the efficiency
-# testbench also writes so that their rise above VREC can be read
+# and start-up testbenches also write so that their rise above VREC and their
+# extremes can be read
 OUTPUTS = ["v(xdut.xcore.vdc1)", "v(xdut.xcore.vdc2)"]
-EFFICIENCY_VECTORS = VECTORS + OUTPUTS
-STARTUP_VECTORS = VECTORS + OUTPUTS
+WAVEFORM_VECTORS = VECTORS + OUTPUTS
 
 # The nodes that the output clamp must hold within their rating
 PINS = ["v(vip)", "v(vin)"] + OUTPUTS

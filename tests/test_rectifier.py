@@ -70,7 +70,7 @@ def dense_input_power(amplitude=1.3, peak=300e-6):
 
 
 def write_wrdata(path, data):
-    names = ["time"] + rectifier.EFFICIENCY_VECTORS
+    names = ["time"] + rectifier.WAVEFORM_VECTORS
     table = np.column_stack([data[name] for name in names])
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
