@@ -196,9 +196,13 @@ analysis time (the trim routine, the clamp's onset routine and the model
 testbench count their ngspice processes), on 8 cores, with 50 minutes of
 wall time for the six configurations. CI prints this table for every
 configuration. During about its first half the same machine also ran the
-least-input and sweep runs, so the renflux figures include some slowdown
-from the shared cores; on an idle machine afterwards, the efficiency run at
-tt and 12 kOhm took 98 s.
+least-input and sweep runs. A second CI run in a fresh clone of commit
+3c91f7f, whose later commits change no circuit or testbench, ran with no
+other run of this project on the machine: it gave the same figures to the
+last printed digit and SIGNOFF verdicts, in 62 minutes of wall time, and its
+testbenches took 398 CPU minutes against 340, so the shared cores did not
+inflate the table below and the machine's speed varies from run to run by
+about a fifth.
 
 | configuration | testbench | runs | mean | max |
 |---|---|---|---|---|
