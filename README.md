@@ -199,7 +199,7 @@ configuration. During about its first half the same machine also ran the
 least-input and sweep runs. A second CI run in a fresh clone of commit
 3c91f7f, whose later commits change no circuit or testbench, ran with no
 other run of this project on the machine: it gave the same figures to the
-last printed digit and SIGNOFF verdicts, in 62 minutes of wall time, and its
+last printed digit and SIGNOFF verdicts, in 59 minutes of wall time, and its
 testbenches took 398 CPU minutes against 340, so the shared cores did not
 inflate the table below and the machine's speed varies from run to run by
 about a fifth.
