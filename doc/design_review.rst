@@ -278,6 +278,12 @@ weak-input step and is listed with the fix that the plan carries for it.
      - Both run again on the drawn circuit with the clamp, the sweeps to 1 mA and an open load with the clamp in the model.
      - `make minimum` and `make sweeps`, recorded
      - Recorded (sources of commit ca0020f). The switches wake from 230 uA at every corner (200 at tt, 175 at fast); the slow part at 230 uA moves 0.63% over its last five of 60 cycles. The sweeps reach 1 mA and an open load; the model places VREC within 18 mV of the transistors at every clamped point, and its PCE within 13 points there (records/sweeps.toml).
+   * - R32
+     - Under mismatch the carry step from code 7 to 8 spreads past the 0.8 to 1.2 mV step test, which failed good comparators.
+     - moderate
+     - Step test removed; the 0.75 mV residual test stays.
+     - trim procedure
+     - Done.
 
 Status of every row
 -------------------
